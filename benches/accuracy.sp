@@ -1,0 +1,64 @@
+* bombo-rail accuracy: output over load and input
+.include ../cells/bombo_rail.spice
+.param vdd=1.8
+
+* supplies and bench sources
+VIN vin 0 {vdd}
+VEN en_src 0 {vdd}
+REN en_src en 1k
+VREF ref_src 0 0.7
+RREF ref_src vref 10k
+IB vin ibias 1u
+RIB vin ibias 100meg
+
+* regulator and load
+XDUT vin 0 en vref ibias vout bombo_rail
+CL vout 0 100p
+ILOAD vout 0 0
+
+.options savecurrents
+.control
+let vmax = 0
+let vmin = 10
+let idiv = 1
+let loadreg = 0
+let hcs = 10
+foreach supply 1.7 1.8 1.95
+  alter vin dc = $supply
+  alter ven dc = $supply
+  dc iload 0 10m 0.1m
+  let vo = v(vout)
+  let id = @r.xdut.xdv.xr2d.rbody[i]
+  let hcs0 = v(vin)[0] - v(xdut.xea.cs)[0]
+  let hcs1 = v(vin)[100] - v(xdut.xea.cs)[100]
+  let drop = abs(vo[0] - vo[100]) * 1000 / 10
+  if vecmax(vo) > vmax
+    let vmax = vecmax(vo)
+  end
+  if vecmin(vo) < vmin
+    let vmin = vecmin(vo)
+  end
+  if vecmin(abs(id)) < idiv
+    let idiv = vecmin(abs(id))
+  end
+  if drop > loadreg
+    let loadreg = drop
+  end
+  if hcs0 < hcs
+    let hcs = hcs0
+  end
+  if hcs1 < hcs
+    let hcs = hcs1
+  end
+  let v0 = vo[0]
+  let v10 = vo[100]
+  echo "supply $supply: vout at 0 mA $&v0 at 10 mA $&v10"
+end
+let idiv_ua = idiv * 1e6
+echo "vout_max_v = $&vmax"
+echo "vout_min_v = $&vmin"
+echo "idiv_min_ua = $&idiv_ua"
+echo "load_mv_per_ma = $&loadreg"
+echo "cs_headroom_v = $&hcs"
+.endc
+.end

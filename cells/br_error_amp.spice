@@ -1,0 +1,32 @@
+* bombo-rail error amplifier
+.subckt br_error_amp VIN GND REF FB OUT VBP VBN VCP VCN
+
+* tail, a copy of the VBP diode
+* wide for a low VSD(sat): the tail has 0.25 V at ss, -40 C and 1.7 V
+XMT CS VBP VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* input pair, two halves a side for a common-centroid layout
+* lvt, because long pfet_01v8 needs VSG near 1.1 V and leaves the tail no room above 0.7 V
+* 660 um2 a side for 0.6 mV of offset sigma; W/L near 40 keeps 10 uA in moderate inversion
+XM1A F1 REF CS CS sky130_fd_pr__pfet_01v8_lvt w=80 l=4.125 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM2A F2 FB CS CS sky130_fd_pr__pfet_01v8_lvt w=80 l=4.125 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM2B F2 FB CS CS sky130_fd_pr__pfet_01v8_lvt w=80 l=4.125 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM1B F1 REF CS CS sky130_fd_pr__pfet_01v8_lvt w=80 l=4.125 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* folding sinks, 1.5 times the VBN diode
+* b = 1.5 a keeps half the tail current in a branch under full steering
+* 600 um2 each: their gm is up to 2.6 times the pair's, so their offset is bought with area
+XMN1 F1 VBN GND GND sky130_fd_pr__nfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMN2 F2 VBN GND GND sky130_fd_pr__nfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* folding cascodes
+XMC1 OUT VCN F1 GND sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMC2 X2 VCN F2 GND sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* cascoded mirror load, diode on the FB side so that OUT rises with FB
+* 600 um2 each for 0.34 mV of pair-referred offset at gm_p/gm_in near 1.5
+XMP1 P1 X2 VIN VIN sky130_fd_pr__pfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMP2 P2 X2 VIN VIN sky130_fd_pr__pfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMPC1 OUT VCP P1 VIN sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPC2 X2 VCP P2 VIN sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+.ends br_error_amp

@@ -1,0 +1,17 @@
+* bombo-rail pass device
+.subckt br_pass VIN VG VOUT EN
+
+* pass device
+* 500 fingers of 3.6/0.35 give W/L near 5,100, enough for 10 mA at VSD = 0.28 V and ss, -40 C
+XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 m=500 ad=1.04 as=1.04 pd=7.78 ps=7.78
+
+* Miller RC
+* Rz near 10 kOhm, above 1/gm of the pass device at full load, so the zero is left-half-plane
+* Its body sits on VIN, so the poly sees the pass gate's own reference
+XRZ VG NZ VIN sky130_fd_pr__res_high_po w=1.41 l=42
+* Cc 7.2 pF in four 30 x 30 um units, bottom plate on VOUT
+XCC NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+
+* gate pull-up while disabled
+XMEN VG EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends br_pass
