@@ -18,6 +18,7 @@ ILOAD vout 0 0
 
 .options savecurrents
 .control
+save all @m.xdut.xcore.xea.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
 let vmax = 0
 let vmin = 10
 let idiv = 1
@@ -28,10 +29,27 @@ foreach supply 1.7 1.8 1.95
   alter ven dc = $supply
   dc iload 0 10m 0.1m
   let vo = v(vout)
-  let id = @r.xdut.xdv.xr2d.rbody[i]
-  let hcs0 = v(vin)[0] - v(xdut.xea.cs)[0]
-  let hcs1 = v(vin)[100] - v(xdut.xea.cs)[100]
+  let id = @r.xdut.xcore.xdv.xr2d.rbody[i]
+  let hcs0 = v(vin)[0] - v(xdut.xcore.xea.cs)[0]
+  let hcs1 = v(vin)[100] - v(xdut.xcore.xea.cs)[100]
   let drop = abs(vo[0] - vo[100]) * 1000 / 10
+  let isns = @m.xdut.xcore.xsm.xmse.msky130_fd_pr__pfet_01v8[id]
+  let ipass = @m.xdut.xcore.xps.xmp.msky130_fd_pr__pfet_01v8[id]
+  let r01 = 500 * isns[1] / ipass[1]
+  let r1 = 500 * isns[10] / ipass[10]
+  let r10 = 500 * isns[100] / ipass[100]
+  echo "sense_ratio_0m1 = $&r01"
+  echo "sense_ratio_1m = $&r1"
+  echo "sense_ratio_10m = $&r10"
+
+  * gate against the amplifier's floor at full load
+  * The floor is where the output cascode leaves saturation.
+  let vdsat = @m.xdut.xcore.xea.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+  let floor = v(xdut.xcore.xea.f1)[100] + vdsat[100]
+  let margin = v(xdut.xcore.vg)[100] - floor
+  if $supply = 1.7
+    echo "gate_margin_v = $&margin"
+  end
   if vecmax(vo) > vmax
     let vmax = vecmax(vo)
   end

@@ -23,7 +23,7 @@ run
 
 * while disabled
 meas tran ibias_off_v max v(ibias) from=1u to=19.9u
-meas tran vg_off_v max v(xdut.vg) from=1u to=19.9u
+meas tran vg_off_v max v(xdut.xcore.vg) from=1u to=19.9u
 meas tran vout_off_v max v(vout) from=1u to=19.9u
 
 * start-up

@@ -5,18 +5,24 @@
 .include br_divider.spice
 
 .subckt bombo_rail VIN GND EN VREF IBIAS VOUT
-XEA VIN GND VREF FB VG VBP VBN VCP VCN br_error_amp
+XCORE VIN GND EN VREF IBIAS VOUT FB FB bombo_rail_open
+.ends bombo_rail
+
+* loop opened at FB, for loop-gain benches
+* FBA is the amplifier's input and FBD the divider's tap.
+.subckt bombo_rail_open VIN GND EN VREF IBIAS VOUT FBA FBD
+XEA VIN GND VREF FBA VG VBP VBN VCP VCN br_error_amp
 XSM VIN GND EN IBIAS VG VOUT VBP VBN VCP VCN br_sense_mirror
 XPS VIN VG VOUT EN br_pass
-XDV VOUT FB GND br_divider
+XDV VOUT FBD GND br_divider
 
 * estimated wire loads
 * Each leaves when the block that owns its net is drawn and extracted.
 CWVG VG GND 100f
 CWVOUT VOUT GND 200f
-CWFB FB GND 20f
+CWFB FBD GND 20f
 CWVBP VBP GND 50f
 CWVBN VBN GND 50f
 CWVCP VCP GND 50f
 CWVCN VCN GND 50f
-.ends bombo_rail
+.ends bombo_rail_open
