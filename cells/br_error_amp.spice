@@ -20,8 +20,10 @@ XMN1 F1 VBN GND GND sky130_fd_pr__nfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 
 XMN2 F2 VBN GND GND sky130_fd_pr__nfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * folding cascodes
-XMC1 OUT VCN F1 GND sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMC2 X2 VCN F2 GND sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* W/L 80 as before, at l=0.25 for a threshold about 50 mV higher at ss, -40 C and 25 mV at ff, 105 C.
+* That lowers the folding node most where the pass gate sits lowest (10 mA, 1.7 V, ss, -40 C).
+XMC1 OUT VCN F1 GND sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2 X2 VCN F2 GND sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascoded mirror load, diode on the FB side so that OUT rises with FB
 * 600 um2 each for 0.34 mV of pair-referred offset at gm_p/gm_in near 1.5

@@ -1,0 +1,30 @@
+* bombo-rail loop gain, broken at FB
+.include ../cells/bombo_rail.spice
+.param vdd=1.8
+
+* supplies and bench sources
+VIN vin 0 {vdd}
+VEN en_src 0 {vdd}
+REN en_src en 1k
+VREF ref_src 0 0.7
+RREF ref_src vref 10k
+IB vin ibias 1u
+RIB vin ibias 100meg
+
+* regulator opened at FB
+XDUT vin 0 en vref ibias vout fba fbd bombo_rail_open
+VLOOP fba fbd dc 0 ac 0
+ILOOP 0 fbd dc 0 ac 0
+
+* load
+CL vout 0 100p
+ILOAD vout 0 0
+
+.control
+foreach load 0 10e-6 100e-6 1e-3 3e-3 10e-3
+  alter iload dc = $load
+  echo "load $load A"
+  .include loop_gain.ctl
+end
+.endc
+.end

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The first plan of bombo-rail was reviewed before any circuit was drawn. Each
+finding below is a case that breaks the plan, worked by hand at its worst
+corner, with the fix that the circuit now carries and the bench and row that
+cover it. Rows named ``accuracy.cs_headroom`` and the like are the project's
+own rows in ``signoff/bombo_rail.toml``, held beside the specification's.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet_01v8 input pair at ss, -40 C and 1.7 V needs VSG near 1.14 V, so
+       its common source sits above VIN and the tail collapses.
+     - Serious
+     - The pair is pfet_01v8_lvt with its n-well on the common source.
+     - Row ``cs_headroom`` (VIN minus the common source, at least 0.15 V, at
+       0 and 10 mA, every corner and input). The planted fault
+       ``pair_standard_vt`` puts the pair back on pfet_01v8 and must fail it.
+   * - R2
+     - A pass device of W/L 1,400 carries only about 4 mA at ss, -40 C and
+       VSD = 0.28 V.
+     - Serious
+     - 500 fingers of 3.6/0.35 um (W/L near 5,100).
+     - Rows ``output_low`` and ``load_regulation`` at ss_cold and 1.7 V, row
+       ``gate_margin`` (pass gate above the amplifier's floor at 10 mA, 1.7 V).
+   * - R3
+     - A sense device of 0.25 um is below the narrowest model bin, and a wider
+       one of another finger width moves its ratio with corner.
+     - Serious
+     - The sense device is one more pass finger, its drain held at VOUT by a
+       common-gate pair.
+     - Row ``sense_ratio`` (I_SENSE times N over I_PASS at 10 mA within
+       1 +/- 0.25); the accuracy deck also prints it at 0.1 and 1 mA.
+   * - R4
+     - Offset and headroom were budgeted at the floor bias only, while the bias
+       rises about 20 times at full load.
+     - Serious
+     - Sinks and loads are sized for saturation at full load, with about
+       600 um2 each for their offset terms.
+     - Row ``offset_sigma`` at 10 mA and row ``offset_noload_sigma`` at no
+       load, rows ``output_high`` and ``output_low``, row ``gate_margin``.
+   * - R5
+     - With EN low and the bias path opened, the bench's 1 uA can only return
+       through its 100 MOhm, and IBIAS rises towards VIN + 100 V.
+     - Serious
+     - EN low shunts IBIAS to GND, opens the bias switch and pulls every bias
+       line and the pass gate to its off rail.
+     - Row ``off_margin`` (the highest of V(IBIAS) and V(VG) while EN is low
+       stays below VIN + 0.3 V), function deck at every corner.
+   * - R6
+     - Supply rejection at ff_hot, 1.7 V and 10 mA falls to 32 to 34 dB once
+       the pass device is in deep triode.
+     - Serious
+     - The larger pass device keeps gds/gm low at VSD = 0.3 V.
+     - Row ``psrr_10k`` at every corner, at 1.7 and 1.95 V.
+   * - R7
+     - The load-step budget slewed Cc alone, not Cc + Cgs, and named the wrong
+       corner.
+     - Serious
+     - The slew budget uses Cc + Cgs, and ff_hot is the tightest corner.
+     - Rows ``undershoot`` and ``settling_load`` at every corner, both inputs.
+   * - R8
+     - With equal tail and sink currents a cascode branch starves under full
+       steering.
+     - Minor
+     - Sinks carry 1.5 times the tail current.
+     - Step and function decks.
+   * - R9
+     - Counting I(VIN) and I(IBIAS) together counts the bias twice when the
+       bench feeds IBIAS from VIN.
+     - Minor
+     - iq_ua is the current of the bench's VIN source alone.
+     - Row ``quiescent_current``.
+   * - R10
+     - At res high and 105 C the divider of 140 kOhm carries only 8.1 to
+       8.4 uA.
+     - Minor
+     - 134 kOhm in all, from units 1.41 um wide.
+     - Row ``divider_current`` at ff_hot.
+   * - R11
+     - The divider mismatch left out the res_high_po heads.
+     - Minor
+     - The three-sigma divider term is 4 mV with the heads included.
+     - Rows ``output_high`` and ``output_low`` (30 samples, every corner).
+   * - R12
+     - The plan gave two loop gains at dropout.
+     - Minor
+     - One figure, 60 dB at no load; the load term covers dropout.
+     - Rows ``output_low`` and ``load_regulation`` at 1.7 V.
+   * - R13
+     - At ff_hot the 0.1 mA crossover is near 170 kHz, so unload settling is
+       about 3.3 us.
+     - Minor
+     - Target of 170 kHz kept, against the 5 us limit.
+     - Row ``settling_unload`` at ff_hot.
+   * - R14
+     - The FB node (33.5 kOhm behind the pair's gate) adds a pole near 3 MHz.
+     - Minor
+     - Kept above the full-load crossover, or cancelled by a capacitor across
+       R1.
+     - Row ``phase_margin`` at 10 mA.
+   * - R15
+     - At ff_hot and no load the output must reach VIN - 0.45 V with the PMOS
+       load still saturated.
+     - Minor
+     - Pass VSG near 0.5 V at the divider current.
+     - Row ``output_high`` at ff_hot, 0 mA, 1.95 V.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Offset sigma is judged at 10 mA only, while the gm ratios of sinks and
+       loads are worst at the floor bias. Smaller devices could pass at 10 mA
+       and miss 1.5 mV at no load, and the accuracy rows would not show it.
+     - Serious
+     - The offset deck prints the offset at no load as well.
+     - Row ``offset_noload_sigma`` (one sigma of 30 samples at most 1.5 mV,
+       tt), beside the specification's row at 10 mA.
+   * - S2
+     - Load regulation and model error with an upper limit alone pass any
+       large negative figure, so a droop of 12 mV could read -1.2 mV/mA.
+     - Serious
+     - Both figures are magnitudes, taken before the worst input is chosen.
+       The accuracy deck prints the largest of abs(V(0) - V(10 mA)) / 10 mA
+       over the three inputs. The model's figure follows the same rule when
+       the model is built.
+     - Row ``load_regulation``; the model's row stays pending until the model
+       exists.
