@@ -21,18 +21,38 @@ ILOAD vout 0 0
 save all @m.xdut.xcore.xea.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
 let vmax = 0
 let vmin = 10
-let idiv = 1
 let loadreg = 0
+let idiv = 1
 let hcs = 10
 foreach supply 1.7 1.8 1.95
   alter vin dc = $supply
   alter ven dc = $supply
   dc iload 0 10m 0.1m
+
+  * output and load regulation
   let vo = v(vout)
+  .include regulation.ctl
+  let v0 = vo[0]
+  let v10 = vo[100]
+  echo "supply $supply: vout at 0 mA $&v0 at 10 mA $&v10"
+
+  * divider current, from the bottom unit
   let id = @r.xdut.xcore.xdv.xr2d.rbody[i]
+  if vecmin(abs(id)) < idiv
+    let idiv = vecmin(abs(id))
+  end
+
+  * tail headroom at 0 and 10 mA
   let hcs0 = v(vin)[0] - v(xdut.xcore.xea.cs)[0]
   let hcs1 = v(vin)[100] - v(xdut.xcore.xea.cs)[100]
-  let drop = abs(vo[0] - vo[100]) * 1000 / 10
+  if hcs0 < hcs
+    let hcs = hcs0
+  end
+  if hcs1 < hcs
+    let hcs = hcs1
+  end
+
+  * sense ratio at 0.1, 1 and 10 mA
   let isns = @m.xdut.xcore.xsm.xmse.msky130_fd_pr__pfet_01v8[id]
   let ipass = @m.xdut.xcore.xps.xmp.msky130_fd_pr__pfet_01v8[id]
   let r01 = 500 * isns[1] / ipass[1]
@@ -42,7 +62,7 @@ foreach supply 1.7 1.8 1.95
   echo "sense_ratio_1m = $&r1"
   echo "sense_ratio_10m = $&r10"
 
-  * gate against the amplifier's floor at full load
+  * gate against the amplifier's floor at full load and 1.7 V
   * The floor is where the output cascode leaves saturation.
   let vdsat = @m.xdut.xcore.xea.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   let floor = v(xdut.xcore.xea.f1)[100] + vdsat[100]
@@ -50,33 +70,13 @@ foreach supply 1.7 1.8 1.95
   if $supply = 1.7
     echo "gate_margin_v = $&margin"
   end
-  if vecmax(vo) > vmax
-    let vmax = vecmax(vo)
-  end
-  if vecmin(vo) < vmin
-    let vmin = vecmin(vo)
-  end
-  if vecmin(abs(id)) < idiv
-    let idiv = vecmin(abs(id))
-  end
-  if drop > loadreg
-    let loadreg = drop
-  end
-  if hcs0 < hcs
-    let hcs = hcs0
-  end
-  if hcs1 < hcs
-    let hcs = hcs1
-  end
-  let v0 = vo[0]
-  let v10 = vo[100]
-  echo "supply $supply: vout at 0 mA $&v0 at 10 mA $&v10"
 end
+
 let idiv_ua = idiv * 1e6
 echo "vout_max_v = $&vmax"
 echo "vout_min_v = $&vmin"
-echo "idiv_min_ua = $&idiv_ua"
 echo "load_mv_per_ma = $&loadreg"
+echo "idiv_min_ua = $&idiv_ua"
 echo "cs_headroom_v = $&hcs"
 .endc
 .end

@@ -1,0 +1,24 @@
+* output extremes and load regulation of one load sweep
+* The including deck sweeps the load from 0 to 10 mA in 0.1 mA steps into the vector vo, and
+* sets vmax, vmin and loadreg before its first sweep. The droop is taken as a magnitude before
+* the worst input is chosen, so a rising output counts as much as a falling one.
+
+* refuse a sweep of another shape
+let reg_points = length(vo)
+if reg_points ne 101
+  echo "Error: the load sweep has $&reg_points points, not 101"
+end
+
+* keep the extremes
+if vecmax(vo) > vmax
+  let vmax = vecmax(vo)
+end
+if vecmin(vo) < vmin
+  let vmin = vecmin(vo)
+end
+
+* keep the largest droop, in mV/mA
+let reg_drop = abs(vo[0] - vo[100]) * 1000 / 10
+if reg_drop > loadreg
+  let loadreg = reg_drop
+end

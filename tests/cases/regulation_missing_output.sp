@@ -1,0 +1,24 @@
+* regulation check: no output node
+
+* known regulator
+VIN vin 0 1.8
+BREG vout 0 v = 1.400 - 1.2*i(vmeter)
+VMETER vout meter 0
+ILOAD meter 0 0
+
+.control
+set num_threads=1
+let vmax = 0
+let vmin = 10
+let loadreg = 0
+foreach supply 1.7 1.8 1.95
+  alter vin dc = $supply
+  dc iload 0 10m 0.1m
+  let vo = v(output)
+  .include ../../benches/regulation.ctl
+end
+echo "vout_max_v = $&vmax"
+echo "vout_min_v = $&vmin"
+echo "load_mv_per_ma = $&loadreg"
+.endc
+.end
