@@ -26,7 +26,7 @@ sim:
 
 pending:
 	@echo "== signoff/pending"
-	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
+	@cat signoff/pending
 
 clean:
 	rm -rf build spec

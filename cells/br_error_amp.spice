@@ -13,14 +13,14 @@ XM2A F2 FB CS CS sky130_fd_pr__pfet_01v8_lvt w=80 l=4.125 ad=23.2 as=23.2 pd=160
 XM2B F2 FB CS CS sky130_fd_pr__pfet_01v8_lvt w=80 l=4.125 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XM1B F1 REF CS CS sky130_fd_pr__pfet_01v8_lvt w=80 l=4.125 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* folding sinks, 1.5 times the VBN diode
-* b = 1.5 a keeps half the tail current in a branch under full steering
+* folding sinks, twice the VBN diode
+* 1.5 times the tail current keeps half the tail in a branch under full steering
 * 600 um2 each: their gm is up to 2.6 times the pair's, so their offset is bought with area
 XMN1 F1 VBN GND GND sky130_fd_pr__nfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMN2 F2 VBN GND GND sky130_fd_pr__nfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * folding cascodes
-* W/L 80 as before, at l=0.25 for a threshold about 50 mV higher at ss, -40 C and 25 mV at ff, 105 C.
+* W/L 80 at l=0.25, whose threshold is about 50 mV higher at ss, -40 C and 25 mV at ff, 105 C.
 * That lowers the folding node most where the pass gate sits lowest (10 mA, 1.7 V, ss, -40 C).
 XMC1 OUT VCN F1 GND sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC2 X2 VCN F2 GND sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -39,7 +39,7 @@ XMNB VBP VBN GND GND sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 
 
 * VCP leg
 * 2/3 I_B into a diode of W/L 1/2, 80 times the load cascode's current density
-* That sets the load VSD near n.UT.ln(80) at the floor, as before the floor was raised.
+* That sets the load VSD near n.UT.ln(80) at the floor.
 XMPP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNP VCP VBN GND GND sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -147,3 +147,33 @@ Cases from the second review
        the model is built.
      - Row ``load_regulation``; the model's row stays pending until the model
        exists.
+
+Cases found while building
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The loop bench breaks the main loop at FB only. The adaptive-bias path
+       (pass gate, sense finger, summing diode, amplifier bias) is a second
+       loop that no loop-gain run opens.
+     - Minor
+     - None yet. That path is exercised by the load step, whose edges move
+       the bias over its whole range.
+     - Rows ``undershoot``, ``overshoot``, ``settling_load`` and
+       ``settling_unload`` at every corner and both inputs, and the function
+       deck.
+   * - B2
+     - The FB input capacitance is 1.22 pF at tt and 10 mA, which puts the FB
+       pole near 3.8 MHz rather than 3 MHz.
+     - Minor
+     - None needed. The pole sits above every full-load crossover (1.3 to
+       2.5 MHz), so no feed-forward capacitor is fitted across R1.
+     - Row ``phase_margin`` at 10 mA (84 to 88 degrees).
