@@ -17,7 +17,7 @@ checks:
 signoff: pending
 	@echo "== signoff run $(CONFIG)"
 	@mkdir -p build
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_run.log; status=$${PIPESTATUS[0]}; \
+	@$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_run.log; status=$${PIPESTATUS[0]}; \
 	tail -n 1 build/signoff_run.log | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; exit $$status
 
 # start-up and 5 mA at one corner

@@ -15,6 +15,7 @@ XR2C N5 N6 GND sky130_fd_pr__res_high_po w=1.41 l=71.5
 XR2D N6 GND GND sky130_fd_pr__res_high_po w=1.41 l=71.5
 
 * end dummies
+* Both ends of the row see the same neighbours, so the outer units etch like the inner ones.
 XRDA GND GND GND sky130_fd_pr__res_high_po w=1.41 l=71.5
 XRDB GND GND GND sky130_fd_pr__res_high_po w=1.41 l=71.5
 .ends br_divider

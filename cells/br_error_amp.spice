@@ -29,6 +29,7 @@ XMC2 X2 VCN F2 GND sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps
 * 600 um2 each for 0.34 mV of pair-referred offset at gm_p/gm_in near 1.5
 XMP1 P1 X2 VIN VIN sky130_fd_pr__pfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMP2 P2 X2 VIN VIN sky130_fd_pr__pfet_01v8 w=120 l=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* load cascodes at W/L 80, near weak inversion at the floor for a small VSD
 XMPC1 OUT VCP P1 VIN sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPC2 X2 VCP P2 VIN sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends br_error_amp

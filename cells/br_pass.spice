@@ -13,5 +13,6 @@ XRZ VG NZ VIN sky130_fd_pr__res_high_po w=1.41 l=42
 XCC NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * gate pull-up while disabled
+* minimum size: it only has to hold the gate against leakage
 XMEN VG EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends br_pass

@@ -2,11 +2,13 @@
 .subckt br_sense_mirror VIN GND EN IBIAS VG VOUT VBP VBN VCP VCN
 
 * enable inverter
+* minimum size: it drives only switch gates
 XMEP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEN ENB EN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * shunts while disabled
-* IBIAS keeps sinking the bench current, and every bias line goes to its off rail
+* IBIAS keeps sinking the bench current, and every bias line goes to its off rail.
+* Short and narrow: none of them carries more than a few microamperes.
 XMSH IBIAS ENB GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMUB VBP EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUC VCP EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -14,6 +16,7 @@ XMDC VCN ENB GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMDN VBN ENB GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias input switch
+* small: it carries only the bench current, never the sense current
 XMSW IBIAS EN VBN GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * summing diode, floor plus sense current

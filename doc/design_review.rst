@@ -171,8 +171,8 @@ Cases found while building
        ``settling_unload`` at every corner and both inputs, and the function
        deck.
    * - B2
-     - The FB input capacitance is 1.22 pF at tt and 10 mA, which puts the FB
-       pole near 3.8 MHz rather than 3 MHz.
+     - An AC run at tt and 10 mA gives 1.22 pF at the FB input, which puts
+       the FB pole near 3.8 MHz rather than 3 MHz.
      - Minor
      - None needed. The pole sits above every full-load crossover (1.3 to
        2.5 MHz), so no feed-forward capacitor is fitted across R1.
