@@ -171,9 +171,9 @@ Cases found while building
        ``settling_unload`` at every corner and both inputs, and the function
        deck.
    * - B2
-     - An AC run at tt and 10 mA gives 1.22 pF at the FB input, which puts
-       the FB pole near 3.8 MHz rather than 3 MHz.
+     - A scratch AC run at tt and 10 mA, not kept as a bench, gave 1.22 pF at
+       the FB input, which puts the FB pole near 3.8 MHz rather than 3 MHz.
      - Minor
      - None needed. The pole sits above every full-load crossover (1.3 to
        2.5 MHz), so no feed-forward capacitor is fitted across R1.
-     - Row ``phase_margin`` at 10 mA (84 to 88 degrees).
+     - Row ``phase_margin`` at 10 mA (84 to 89 degrees in the sign-off run).
