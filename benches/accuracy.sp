@@ -11,19 +11,29 @@ RREF ref_src vref 10k
 IB vin ibias 1u
 RIB vin ibias 100meg
 
-* regulator and load
-XDUT vin 0 en vref ibias vout bombo_rail
+* current meters on the measurement pins
+* Each 0 V source sits between a pin and the bench's rail: pass supply, sense finger, divider ground.
+VPASS vin vinp 0
+VSENSE vin vins 0
+VDIV gdv 0 0
+
+* regulator, its loop closed here at FB, and the load
+XDUT vin 0 en vref ibias vout fb fb vinp vins gdv bombo_rail_open
 CL vout 0 100p
 ILOAD vout 0 0
 
-.options savecurrents
+* thermometer for kT/q
+BTEMP celsius 0 v=temper
+
 .control
-save all @m.xdut.xcore.xea.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+save vout fb vin celsius vpass#branch vsense#branch vdiv#branch xdut.vg xdut.xea.cs xdut.xea.f1 xdut.xea.f2
 let vmax = 0
 let vmin = 10
 let loadreg = 0
 let idiv = 1
 let hcs = 10
+let sink = 10
+let line = -1
 foreach supply 1.7 1.8 1.95
   alter vin dc = $supply
   alter ven dc = $supply
@@ -36,15 +46,15 @@ foreach supply 1.7 1.8 1.95
   let v10 = vo[100]
   echo "supply $supply: vout at 0 mA $&v0 at 10 mA $&v10"
 
-  * divider current, from the bottom unit
-  let id = @r.xdut.xcore.xdv.xr2d.rbody[i]
+  * divider current
+  let id = i(vdiv)
   if vecmin(abs(id)) < idiv
     let idiv = vecmin(abs(id))
   end
 
   * tail headroom at 0 and 10 mA
-  let hcs0 = v(vin)[0] - v(xdut.xcore.xea.cs)[0]
-  let hcs1 = v(vin)[100] - v(xdut.xcore.xea.cs)[100]
+  let hcs0 = v(vin)[0] - v(xdut.xea.cs)[0]
+  let hcs1 = v(vin)[100] - v(xdut.xea.cs)[100]
   if hcs0 < hcs
     let hcs = hcs0
   end
@@ -52,9 +62,20 @@ foreach supply 1.7 1.8 1.95
     let hcs = hcs1
   end
 
+  * folding nodes against 4 kT/q at 0 and 10 mA
+  let fourkt = 4 * 1.380649e-23 * (v(celsius)[0] + 273.15) / 1.602177e-19
+  foreach fold f1 f2
+    foreach point 0 100
+      let folded = v(xdut.xea.$fold)[$point] - fourkt
+      if folded < sink
+        let sink = folded
+      end
+    end
+  end
+
   * sense ratio at 0.1, 1 and 10 mA
-  let isns = @m.xdut.xcore.xsm.xmse.msky130_fd_pr__pfet_01v8[id]
-  let ipass = @m.xdut.xcore.xps.xmp.msky130_fd_pr__pfet_01v8[id]
+  let isns = i(vsense)
+  let ipass = i(vpass)
   let r01 = 500 * isns[1] / ipass[1]
   let r1 = 500 * isns[10] / ipass[10]
   let r10 = 500 * isns[100] / ipass[100]
@@ -62,11 +83,10 @@ foreach supply 1.7 1.8 1.95
   echo "sense_ratio_1m = $&r1"
   echo "sense_ratio_10m = $&r10"
 
-  * gate against the amplifier's floor at full load and 1.7 V
-  * The floor is where the output cascode leaves saturation.
-  let vdsat = @m.xdut.xcore.xea.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-  let floor = v(xdut.xcore.xea.f1)[100] + vdsat[100]
-  let margin = v(xdut.xcore.vg)[100] - floor
+  * pass gate against the amplifier's floor at full load and 1.7 V
+  * The output cascode needs a VDS of 100 mV. The largest VDSAT that the models gave it at
+  * 10 mA over the three corners was 81 mV.
+  let margin = v(xdut.vg)[100] - v(xdut.xea.f1)[100] - 0.1
   if $supply = 1.7
     echo "gate_margin_v = $&margin"
   end
@@ -76,7 +96,9 @@ let idiv_ua = idiv * 1e6
 echo "vout_max_v = $&vmax"
 echo "vout_min_v = $&vmin"
 echo "load_mv_per_ma = $&loadreg"
+echo "line_mv = $&line"
 echo "idiv_min_ua = $&idiv_ua"
 echo "cs_headroom_v = $&hcs"
+echo "sink_margin_v = $&sink"
 .endc
 .end

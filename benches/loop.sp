@@ -12,7 +12,7 @@ IB vin ibias 1u
 RIB vin ibias 100meg
 
 * regulator opened at FB
-XDUT vin 0 en vref ibias vout fba fbd bombo_rail_open
+XDUT vin 0 en vref ibias vout fba fbd vin vin 0 bombo_rail_open
 VLOOP fba fbd dc 0 ac 0
 ILOOP 0 fbd dc 0 ac 0
 

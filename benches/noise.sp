@@ -16,9 +16,6 @@ XDUT vin 0 en vref ibias vout bombo_rail
 CL vout 0 100p
 ILOAD vout 0 10m
 
-* keep every device's share, to show that the poly resistors are noisy
-.option noisecontrib
-
 .control
 noise v(vout) vin dec 20 10 100e3 1
 
@@ -26,15 +23,5 @@ noise v(vout) vin dec 20 10 100e3 1
 setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uvrms = $&vn"
-
-* add up the poly resistor shares
-let rdiv = 0
-foreach part r1a r1b r1c r1d r2a r2b r2c r2d
-  let rdiv = rdiv + onoise_total_r.xdut.xcore.xdv.x{$part}.rbody ^ 2
-end
-let rdiv = sqrt(rdiv) * 1e6
-let rz = onoise_total_r.xdut.xcore.xps.xrz.rbody * 1e6
-echo "vn_divider_uvrms = $&rdiv"
-echo "vn_rz_uvrms = $&rz"
 .endc
 .end

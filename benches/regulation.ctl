@@ -1,7 +1,8 @@
-* output extremes and load regulation of one load sweep
-* The including deck sweeps the load from 0 to 10 mA in 0.1 mA steps into the vector vo, and
-* sets vmax, vmin and loadreg before its first sweep. The droop is taken as a magnitude before
-* the worst input is chosen, so a rising output counts as much as a falling one.
+* output extremes, load and line regulation of one load sweep
+* The including deck sweeps the load from 0 to 10 mA in 0.1 mA steps into the vector vo, lowest
+* input first, and sets vmax, vmin, loadreg and line (to -1) before its first sweep. Droop and
+* line are taken as magnitudes before the worst input is chosen, so a rising output counts as
+* much as a falling one.
 
 * refuse a sweep of another shape
 let reg_points = length(vo)
@@ -21,4 +22,15 @@ end
 let reg_drop = abs(vo[0] - vo[100]) * 1000 / 10
 if reg_drop > loadreg
   let loadreg = reg_drop
+end
+
+* keep the largest change against the first input at one load, in mV
+if line < 0
+  set reg_reference = $curplot
+  let line = 0
+else
+  let reg_line = vecmax(abs(vo - {$reg_reference}.vo)) * 1000
+  if reg_line > line
+    let line = reg_line
+  end
 end

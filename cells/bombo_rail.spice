@@ -5,16 +5,17 @@
 .include br_divider.spice
 
 .subckt bombo_rail VIN GND EN VREF IBIAS VOUT
-XCORE VIN GND EN VREF IBIAS VOUT FB FB bombo_rail_open
+XCORE VIN GND EN VREF IBIAS VOUT FB FB VIN VIN GND bombo_rail_open
 .ends bombo_rail
 
-* loop opened at FB, for loop-gain benches
-* FBA is the amplifier's input and FBD the divider's tap.
-.subckt bombo_rail_open VIN GND EN VREF IBIAS VOUT FBA FBD
+* loop opened at FB, for loop-gain and current benches
+* FBA is the amplifier's input and FBD the divider's tap. VINP feeds the pass device, VINS the
+* sense finger and GDV is the divider's ground, so a bench can read each current at a source of its own.
+.subckt bombo_rail_open VIN GND EN VREF IBIAS VOUT FBA FBD VINP VINS GDV
 XEA VIN GND VREF FBA VG VBP VBN VCP VCN br_error_amp
-XSM VIN GND EN IBIAS VG VOUT VBP VBN VCP VCN br_sense_mirror
-XPS VIN VG VOUT EN br_pass
-XDV VOUT FBD GND br_divider
+XSM VIN GND EN IBIAS VG VOUT VBP VBN VCP VCN VINS br_sense_mirror
+XPS VINP VG VOUT EN br_pass
+XDV VOUT FBD GDV br_divider
 
 * estimated wire loads
 * Each leaves when the block that owns its net is drawn and extracted.

@@ -6,9 +6,10 @@
 XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 m=500 ad=1.04 as=1.04 pd=7.78 ps=7.78
 
 * Miller RC
-* Rz near 10 kOhm, above 1/gm of the pass device at full load, so the zero is left-half-plane
+* Rz near 5.6 kOhm, above 1/gm of the pass device at no load, so the zero stays left-half-plane
+* 10 kOhm with Cgs made a pole pair near 15 to 20 MHz that left under 10 dB of gain margin at 10 mA.
 * Its body sits on VIN, so the poly sees the pass gate's own reference
-XRZ VG NZ VIN sky130_fd_pr__res_high_po w=1.41 l=42
+XRZ VG NZ VIN sky130_fd_pr__res_high_po w=1.41 l=24
 * Cc 7.2 pF in four 30 x 30 um units, bottom plate on VOUT
 XCC NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 

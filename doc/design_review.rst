@@ -177,3 +177,125 @@ Cases found while building
      - None needed. The pole sits above every full-load crossover (1.3 to
        2.5 MHz), so no feed-forward capacitor is fitted across R1.
      - Row ``phase_margin`` at 10 mA (84 to 89 degrees in the sign-off run).
+
+Cases from the review of the first circuit
+------------------------------------------
+
+The first circuit was read cell by cell and its benches were run without
+mismatch at the three corners and at the crossings of the specification's
+ranges. Figures in the fix column come from ``signoff run
+signoff/bombo_rail.toml`` and ``signoff run signoff/crossings.toml`` on the
+schematic unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Undershoot reached 277.6 mV at ff_hot and 1.7 V, and 286 to 287 mV
+       at ss, 105 C, 1.7 V and at ff, 105 C with res low, against 300 mV.
+       The dip bottoms 0.1 us into the edge, while the pass gate follows
+       VOUT only through Cc and the amplifier slews from the floor bias.
+     - Serious
+     - Two edge detectors in br_sense_mirror. A MIM capacitor from VOUT
+       into a diode biased at I_B/15 drives a copy against a keeper of two
+       (pull-up) or three (pull-down) times its rest current, so the
+       detector is off at rest and for small signals. A fast fall of VOUT pulls the pass gate down with a gain of
+       eight, a fast rise pulls it up with a gain of twelve.
+     - Rows ``undershoot_target`` and ``overshoot_target`` (at most 250 mV,
+       both inputs) at every corner and crossing, the locked step rows, and
+       ``quiescent_current``.
+   * - C2
+     - Gain margin was 9.6 dB at ss_cold, 1.95 V and 10 mA, and 7.2 dB at
+       ss, -40 C with res high. Rz (10 kOhm) with the pass device's Cgs
+       formed a high-Q pole pair near 15 to 20 MHz in the loop through Cc.
+     - Serious
+     - Rz is 1.41 x 24 um of res_high_po (about 5.6 kOhm).
+     - Row ``gain_margin`` (at least 10 dB at every load, both inputs) at
+       every corner and crossing.
+   * - C3
+     - The folding nodes sat at 64 mV at no load at ff, -40 C, 1.7 V, below
+       4 kT/q, so the sinks left saturation when cold.
+     - Minor
+     - VCN comes from a cascode replica at four times the cascode's current
+       density on a sink replica 1.2 times too strong for its current, so
+       the folding nodes follow the sinks' VDSAT over the bias range.
+     - Row ``sink_margin`` (the lower folding node less 4 kT/q at 0 and
+       10 mA, every input) at every corner and crossing, and
+       ``gate_margin``.
+   * - C4
+     - The crossings of the specification's ranges were never run.
+     - Serious
+     - ``signoff/crossings.toml`` runs the same cells and benches at ss,
+       105 C at both inputs, ff, -40 C, 1.7 V, and ss, -40 C and ff, 105 C
+       with the passives skewed against the transistors. Both
+       configurations include ``signoff/regulator.toml``.
+     - Every row of ``signoff/crossings.toml``.
+   * - C5
+     - The accuracy and noise decks read device probes (the pass and sense
+       currents, the divider current, the cascode's VDSAT, the divider
+       units' noise), which extraction renumbers.
+     - Serious
+     - ``bombo_rail_open`` brings out VINP, VINS and GDV. The accuracy deck
+       reads the pass, sense and divider currents from 0 V sources on those
+       pins, and the gate margin allows the output cascode 100 mV, above the
+       largest VDSAT (81 mV) that the models gave it at 10 mA. The
+       divider's ground pin is VSS because ngspice ties every net named GND
+       to node 0. The deck also prints ``line_mv``.
+     - The accuracy deck's rows on the extracted blocks.
+
+Findings on the change
+----------------------
+
+The change above (the detectors, Rz, the VCN stack and the measurement pins)
+was given with the specification and the architecture to a reviewer who had
+no part in it, to break it with concrete cases. The reviewer worked by hand
+and with small ngspice circuits of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The planned detectors mixed 1 and 2 um wide devices in their ratios.
+       Narrow devices shift apart at the corners, so the pull-up copy
+       carried 488 nA against a keeper of 389 nA at -40 C and pushed 0.16
+       to 0.28 uA into the pass gate at rest, 23 to 40 mV at the output.
+     - Serious
+     - Every ratio is built from repeated identical units. The pull-up's
+       bias and keeper hang on a diode of the same unit (VBU).
+     - Rows ``output_high``, ``output_low`` (30 samples, every corner),
+       ``load_regulation`` at every corner and crossing.
+   * - D2
+     - A self-cascode stack with both gates on VCN lifts the folding node to
+       about 5.8 times the cascode's overdrive in strong inversion, which
+       takes the pass gate's swing at 10 mA and 1.7 V.
+     - Minor
+     - The stack is a diode over a sink replica on VBN, not a self-cascode.
+     - Rows ``gate_margin`` and ``sink_margin`` at every corner and
+       crossing.
+   * - D3
+     - A VIN edge of 0.25 V/us fires the pull-down detector through QGD
+       and draws 1.1 to 1.3 pC from the pass gate.
+     - Minor
+     - None yet. No row steps VIN. The kick is bounded by Q/Cc, about
+       0.17 V, before the loop responds.
+     - Not covered. A line-step bench is still to be written.
+   * - D4
+     - The start-up ramp pushes GD above VIN, and QGS takes about 16 us to
+       bring it back, so a load edge within that time gets no fast path.
+     - Minor
+     - None. The detector is back well before the function bench applies
+       its load, 110 us after EN.
+     - Not covered by a row. The function deck starts its load 110 us after
+       EN.

@@ -11,6 +11,7 @@ set num_threads=1
 let vmax = 0
 let vmin = 10
 let loadreg = 0
+let line = -1
 foreach supply 1.7 1.8 1.95
   alter vin dc = $supply
   dc iload 0 10m 0.1m
@@ -20,5 +21,6 @@ end
 echo "vout_max_v = $&vmax"
 echo "vout_min_v = $&vmin"
 echo "load_mv_per_ma = $&loadreg"
+echo "line_mv = $&line"
 .endc
 .end

@@ -1,0 +1,616 @@
+# bombo-rail core layout
+
+import os
+
+import klayout.db as db
+
+OUT_DIR = "build/gds"
+
+# GDS layer, datatype
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44), "boundary": (235, 4),
+    "li1.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
+}
+
+# rule values in um
+SD = 0.29        # contacted source/drain column: licon plus 0.06 to the gate on each side
+CUT = 0.17       # licon and mcon
+LICON_SP = 0.17
+MCON_SP = 0.19
+LI_END = 0.08    # li1 past the end cuts of a column (li.5), more than short columns leave
+VIA = 0.15
+VIA2 = 0.20      # via2 and via3
+TRACK_W = 0.40   # met2 track, 0.125 around its vias
+TRACK_PITCH = 0.70
+STRIPE_W = 0.29  # met1 over a column: 0.06 around mcon, 0.07 around a via
+ENDCAP = 0.15    # poly past the diffusion where a finger ends
+BAR_GAP = 0.90   # diffusion edge to the gate bar
+BAR_H = 0.40
+DUMMY_LICON = 0.33  # diffusion edge to a dummy's gate contact (licon.14 with psdm: 0.235)
+TAP_GAP = 0.50   # tap to diffusion, room for the implant edge between them
+STACK_GAP = 1.50  # section end to the next section, holding the gate contacts
+IMPLANT = 0.125
+BUTT = 0.30      # diffusion between a gate and a butted tap (poly.6)
+TAP_W = 0.42     # butted tap: its implant is at least 0.4 wide in Magic
+WELL = 0.30      # well around diffusion and taps (0.18 needed)
+LVT = 0.18
+TRUNK_PITCH = 0.80
+
+# track offsets from a row's diffusion edge
+FIRST = -(BAR_GAP + BAR_H + 0.5)   # first track past a gate bar
+NEAR = DUMMY_LICON + CUT + 0.7     # first track past the dummy contacts
+
+
+def snap(v):
+    """Round to the 5 nm manufacturing grid."""
+    return round(v / 0.005) * 0.005
+
+
+class Block:
+    """One cell under construction, with its met2 tracks."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.tracks = {}     # (row, net) -> [y, [via x]]
+        self.trunks = {}     # net -> x of its met1 trunk
+        self.trunk_y = {}    # net -> y of the tracks it joins
+
+    def box(self, layer, x1, y1, x2, y2):
+        li = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(li).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                            snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space, border=0.0):
+        """Square cuts spread evenly over a box, at least border inside its edges; returns their extent."""
+        step = size + space
+        columns = max(1, int((x2 - x1 - 2 * border + space) / step + 1e-6))
+        rows = max(1, int((y2 - y1 - 2 * border + space) / step + 1e-6))
+        x0 = (x1 + x2 - columns * step + space) / 2
+        y0 = (y1 + y2 - rows * step + space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * step, y0 + j * step
+                self.box(layer, x, y, x + size, y + size)
+        return x0, y0, x0 + columns * step - space, y0 + rows * step - space
+
+    def track_via(self, key, x):
+        """A met1 to met2 via on the track of key, recorded for the track's extent."""
+        y = self.tracks[key][0]
+        self.box("via", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.tracks[key][1].append(x)
+
+
+def label(blk, layer, x, y, text):
+    """A port label on a metal's label purpose."""
+    li = blk.layout.layer(*LAYERS[layer + ".label"])
+    blk.cell.shapes(li).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def via_stack(blk, x, y, top_y, key):
+    """Poly to met2: licon and npc on a gate bar, li1 pad, mcon, met1 up or down to the track of key."""
+    h = CUT / 2
+    blk.box("licon", x - h, y - h, x + h, y + h)
+    blk.box("npc", x - h - 0.1, y - h - 0.1, x + h + 0.1, y + h + 0.1)
+    blk.box("li1", x - h - 0.08, y - h - 0.08, x + h + 0.08, y + h + 0.08)
+    blk.box("mcon", x - h, y - h, x + h, y + h)
+    ext = h + 0.06 if top_y > y else -(h + 0.06)
+    tail = VIA / 2 + 0.085 if top_y > y else -(VIA / 2 + 0.085)
+    blk.box("met1", x - STRIPE_W / 2, y - ext, x + STRIPE_W / 2, top_y + tail)
+    blk.track_via(key, x)
+
+
+def column(blk, x, y0, h, key, cut_end=0.06):
+    """Contacts up a diffusion or tap column of height h: licons, li1, mcons, a met1 stripe to the track."""
+    _, lo, _, hi = blk.cuts("licon", x - CUT / 2, y0 + cut_end, x + CUT / 2, y0 + h - cut_end, CUT, LICON_SP)
+    blk.box("li1", x - CUT / 2, min(y0 + 0.02, lo - LI_END), x + CUT / 2, max(y0 + h - 0.02, hi + LI_END))
+    blk.cuts("mcon", x - CUT / 2, y0 + 0.06, x + CUT / 2, y0 + h - 0.06, CUT, MCON_SP)
+    ty = blk.tracks[key][0]
+    lo, hi = (y0, ty + VIA / 2 + 0.085) if ty > y0 else (ty - VIA / 2 - 0.085, y0 + h)
+    blk.box("met1", x - STRIPE_W / 2, lo, x + STRIPE_W / 2, hi)
+    blk.track_via(key, x)
+
+
+def tap(blk, row, x, y0, h, net):
+    """A well or substrate tap strip on the rail net; the caller puts it under its implant."""
+    blk.box("tap", x - SD / 2, y0, x + SD / 2, y0 + h)
+    column(blk, x, y0, h, (row, net), cut_end=0.12)
+
+
+def mos_row(blk, row, x0, y0, w, l, regions, fingers, devices, bars, tapped=()):
+    """One diffusion of identical fingers, gates vertical, from x0 with its bottom at y0.
+
+    regions: the net of each source/drain column, left to right (one more than fingers).
+    fingers: the device of each finger, or None for a dummy, whose gate is tied on li1 to
+    the column outside it (its three terminals are then on that column's rail).
+    devices: name -> (drain, gate, source). bars: gate net -> "top" or "bottom"; a poly bar
+    there joins the net's fingers, and its contact sits right of the diffusion.
+    tapped: columns that carry a butted tap between two diffusion parts of BUTT width, for
+    rails that are also the body. Returns the right end, the tap boxes, and the junction
+    areas and perimeters per device: a column shared by two fingers counts half to each,
+    one beside a dummy or a butted tap wholly to its finger.
+    """
+    widths = [2 * BUTT + TAP_W if c in tapped else SD for c in range(len(regions))]
+    xs = [x0]
+    for c, cw in enumerate(widths):
+        xs.append(xs[-1] + cw + (l if c < len(fingers) else 0))
+    x_end = xs[-1]
+    taps = []
+    for c, net in enumerate(regions):
+        xc = xs[c] + widths[c] / 2
+        if c in tapped:
+            tx1, tx2 = xc - TAP_W / 2, xc + TAP_W / 2
+            taps.append((tx1, tx2))
+            blk.box("tap", tx1, y0, tx2, y0 + w)
+            for px in (xs[c] + BUTT / 2, xs[c] + widths[c] - BUTT / 2):
+                _, lo, _, hi = blk.cuts("licon", px - CUT / 2, y0 + 0.06, px + CUT / 2, y0 + w - 0.06, CUT, LICON_SP)
+            blk.box("li1", xs[c] + BUTT / 2 - CUT / 2, min(y0 + 0.02, lo - LI_END),
+                    xs[c] + widths[c] - BUTT / 2 + CUT / 2, max(y0 + w - 0.02, hi + LI_END))
+            column(blk, xc, y0, w, (row, net), cut_end=0.12)
+        else:
+            column(blk, xc, y0, w, (row, net))
+    edges = [x0] + [e for t in taps for e in t] + [x_end]
+    for k in range(0, len(edges), 2):
+        blk.box("diff", edges[k], y0, edges[k + 1], y0 + w)
+    junction = {}
+    bar_span = {}
+    for i, dev in enumerate(fingers):
+        gx = xs[i] + widths[i]
+        if dev is None:
+            # dummy: poly to a contact just past the top edge, li1 to the outer column
+            outer = i if i == 0 else i + 1
+            blk.box("poly", gx, y0 - ENDCAP, gx + l, y0 + w + DUMMY_LICON + CUT + 0.1)
+            cx = gx + l / 2
+            cy = y0 + w + DUMMY_LICON + CUT / 2
+            blk.box("licon", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+            blk.box("npc", cx - CUT / 2 - 0.1, cy - CUT / 2 - 0.1, cx + CUT / 2 + 0.1, cy + CUT / 2 + 0.1)
+            ox = xs[outer] + widths[outer] / 2
+            blk.box("li1", min(cx, ox) - CUT / 2 - 0.08, y0 + w - 0.3, max(cx, ox) + CUT / 2 + 0.08,
+                    cy + CUT / 2 + 0.08)
+            continue
+        drain, gate, source = devices[dev]
+        side = bars[gate]
+        lo = y0 - BAR_GAP if side == "bottom" else y0 - ENDCAP
+        hi = y0 + w + BAR_GAP if side == "top" else y0 + w + ENDCAP
+        blk.box("poly", gx, lo, gx + l, hi)
+        bar_span.setdefault(gate, [gx, gx + l])[1] = gx + l
+
+        # add up the junctions of this finger's two columns
+        for col in (i, i + 1):
+            if col in tapped:
+                part, share = BUTT, 1.0
+            else:
+                part = SD
+                share = 1.0 / len([f for f in fingers[max(col - 1, 0):col + 1] if f is not None])
+            kind = "d" if regions[col] == drain else "s"
+            a, p = junction.setdefault(dev, {"d": [0.0, 0.0], "s": [0.0, 0.0]})[kind]
+            junction[dev][kind] = [a + share * part * w, p + share * 2 * (part + w)]
+
+    # join the gates on bars contacted right of the diffusion
+    for gate, (bx1, bx2) in bar_span.items():
+        cx = x_end + 0.6
+        if bars[gate] == "bottom":
+            yb1, yb2 = y0 - BAR_GAP - BAR_H, y0 - BAR_GAP
+        else:
+            yb1, yb2 = y0 + w + BAR_GAP, y0 + w + BAR_GAP + BAR_H
+        blk.box("poly", bx1, yb1, cx + CUT / 2 + 0.1, yb2)
+        via_stack(blk, cx, (yb1 + yb2) / 2, blk.tracks[(row, gate)][0], (row, gate))
+    return x_end, taps, junction
+
+
+def draw_row(blk, row, y0, w, rail, items, devices, junctions, well=False, lvt=False):
+    """Tap strips and device sections from x = 0, left to right; returns the right end.
+
+    items: "tap" for a tap strip, or ("mos", l, w, regions, fingers, bars, tapped) for mos_row.
+    A tap strip ends the row on both sides.
+    """
+    tap_imp, dev_imp = ("nsdm", "psdm") if well else ("psdm", "nsdm")
+    dbu = blk.layout.dbu
+    x = end = 0.0
+    for item in ["tap"] + items + ["tap"]:
+        if item == "tap":
+            tap(blk, row, x + SD / 2, y0, w, rail)
+            blk.box(tap_imp, x - IMPLANT, y0 - IMPLANT, x + SD + IMPLANT, y0 + w + IMPLANT)
+            end = x + SD
+            x += SD + TAP_GAP
+            continue
+        _, l, w_f, regions, fingers, bars, tapped = item
+        x_end, taps, junc = mos_row(blk, row, x, y0, w_f, l, regions, fingers, devices, bars, tapped)
+        for dev, j in junc.items():
+            acc = junctions.setdefault(dev, {"d": [0.0, 0.0], "s": [0.0, 0.0]})
+            for k in "ds":
+                acc[k] = [acc[k][0] + j[k][0], acc[k][1] + j[k][1]]
+
+        # cover the section with its implant, the butted taps with the tap implant
+        area = db.DBox(x - IMPLANT, y0 - IMPLANT, x_end + IMPLANT, y0 + w_f + IMPLANT)
+        imp = db.Region(area.to_itype(dbu))
+        for tx1, tx2 in taps:
+            imp -= db.Region(db.DBox(tx1, y0 - IMPLANT, tx2, y0 + w_f + IMPLANT).to_itype(dbu))
+            blk.box(tap_imp, tx1, y0 - IMPLANT, tx2, y0 + w_f + IMPLANT)
+        blk.cell.shapes(blk.layout.layer(*LAYERS[dev_imp])).insert(imp)
+        if lvt:
+            blk.box("lvtn", x - LVT, y0 - LVT, x_end + LVT, y0 + w_f + LVT)
+        x = x_end + STACK_GAP
+    if well:
+        blk.box("nwell", -WELL, y0 - WELL, end + WELL, y0 + w + WELL)
+    return end
+
+
+def matched(l, w, rail, a, b, drain_a, drain_b, bars):
+    """A B B A in drain-sharing finger pairs between dummies, a butted tap in each source column.
+
+    a and b name the devices of the left and the right half: (XM1A, XM1B) or (XMN1, XMN1).
+    """
+    regions = [rail] * 2 + [drain_a, rail, drain_b, rail, drain_b, rail, drain_a] + [rail] * 2
+    fingers = [None, a[0], a[0], b[0], b[0], b[1], b[1], a[1], a[1], None]
+    return ("mos", l, w, regions, fingers, bars, (1, 3, 5, 7, 9))
+
+
+def add_tracks(blk, row, y_first, step, nets):
+    """Tracks for nets, the first at y_first and the others step apart (step < 0 goes down).
+
+    Returns the y of the last.
+    """
+    for k, net in enumerate(nets):
+        blk.tracks[(row, net)] = [snap(y_first + k * step), []]
+    return snap(y_first + (len(nets) - 1) * step)
+
+
+def add_trunks(blk, x_first, nets):
+    """A met1 trunk for each net, TRUNK_PITCH apart from x_first; returns the x past the last."""
+    for k, net in enumerate(nets):
+        blk.trunks[net] = snap(x_first + k * TRUNK_PITCH)
+    return x_first + (len(nets) - 1) * TRUNK_PITCH + 0.5
+
+
+def finish_tracks(blk, x_left, x_right, ports):
+    """Draw each track over its vias; ports run to both block edges, trunked nets to their trunk."""
+    for (row, net), (y, xs) in blk.tracks.items():
+        if not xs:
+            continue
+        x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+        if net in ports:
+            x1, x2 = x_left, max(x2, x_right)
+        if net in blk.trunks:
+            tx = blk.trunks[net]
+            x2 = max(x2, tx + 0.2)
+            blk.box("via", tx - VIA / 2, y - VIA / 2, tx + VIA / 2, y + VIA / 2)
+            blk.trunk_y.setdefault(net, []).append(y)
+        blk.box("met2", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
+    for net, ys in blk.trunk_y.items():
+        tx = blk.trunks[net]
+        blk.box("met1", tx - 0.16, min(ys) - 0.16, tx + 0.16, max(ys) + 0.16)
+
+
+def label_ports(blk, ports, x):
+    """Label each port on the first of its met2 tracks."""
+    for net in ports:
+        key = next(k for k in blk.tracks if k[1] == net)
+        label(blk, "met2", x, blk.tracks[key][0], net)
+
+
+def report_junctions(junctions):
+    """Print ad/as/pd/ps per device for the schematic."""
+    for dev in sorted(junctions):
+        j = junctions[dev]
+        print(f"  {dev}: ad={j['d'][0]:.5g} as={j['s'][0]:.5g} pd={j['d'][1]:.5g} ps={j['s'][1]:.5g}")
+
+
+def via2_pad(blk, x, y):
+    """met2 to met4 at (x, y): via2, a met3 pad, and via3 beside it, met4 over the via3."""
+    h = VIA2 / 2
+    blk.box("via2", x - h, y - h, x + h, y + h)
+    blk.box("met3", x - 0.3, y - 0.3, x + 0.9, y + 0.3)
+    blk.box("via3", x + 0.6 - h, y - h, x + 0.6 + h, y + h)
+    blk.box("met4", x + 0.1, y - 0.3, x + 1.1, y + 0.3)
+
+
+def mim(blk, x1, y1, w, l):
+    """A cap_mim_m3_1 of w x l with its top plate contacted to met4; the caller draws the met3 plate."""
+    blk.box("capm", x1, y1, x1 + w, y1 + l)
+    blk.cuts("via3", x1, y1, x1 + w, y1 + l, VIA2, 1.8, 0.3)
+    blk.box("met4", x1 + 0.1, y1 + 0.1, x1 + w - 0.1, y1 + l - 0.1)
+
+
+def tap_ring(blk, x1, y1, x2, y2, size):
+    """A substrate tap ring of width size around a box, contacted on li1."""
+    sides = [
+        (x1 - size, y1 - size, x2 + size, y1),
+        (x1 - size, y2, x2 + size, y2 + size),
+        (x1 - size, y1, x1, y2),
+        (x2, y1, x2 + size, y2),
+    ]
+    for index, (sx1, sy1, sx2, sy2) in enumerate(sides):
+        blk.box("tap", sx1, sy1, sx2, sy2)
+        blk.box("li1", sx1, sy1, sx2, sy2)
+        blk.box("psdm", sx1 - IMPLANT, sy1 - IMPLANT, sx2 + IMPLANT, sy2 + IMPLANT)
+
+        # keep the side columns of cuts clear of the corner rows
+        if index >= 2:
+            sy1, sy2 = sy1 + 0.12, sy2 - 0.12
+        blk.cuts("licon", sx1, sy1, sx2, sy2, CUT, 0.19, 0.12)
+
+
+def br_error_amp():
+    """Folded-cascode error amplifier: load row (VIN well), input pair (CS island), sink row."""
+    blk = Block("br_error_amp")
+    ports = ["VIN", "GND", "REF", "FB", "OUT", "VBP", "VBN", "VCP", "VCN"]
+    junctions = {}
+    devices = {
+        "XMT": ("CS", "VBP", "VIN"),
+        "XM1A": ("F1", "REF", "CS"), "XM1B": ("F1", "REF", "CS"),
+        "XM2A": ("F2", "FB", "CS"), "XM2B": ("F2", "FB", "CS"),
+        "XMN1": ("F1", "VBN", "GND"), "XMN2": ("F2", "VBN", "GND"),
+        "XMC1": ("OUT", "VCN", "F1"), "XMC2": ("X2", "VCN", "F2"),
+        "XMP1": ("P1", "X2", "VIN"), "XMP2": ("P2", "X2", "VIN"),
+        "XMPC1": ("OUT", "VCP", "P1"), "XMPC2": ("X2", "VCP", "P2"),
+    }
+
+    # stack the rows from the bottom, each with its tracks
+    # The last tracks of two rows interleave, a pitch apart.
+    yn, wn = 4.0, 30.0
+    add_tracks(blk, "n", yn + FIRST, -TRACK_PITCH, ["VBN", "VCN", "GND"])
+    top = add_tracks(blk, "n", yn + wn + NEAR, TRACK_PITCH, ["F1", "F2", "OUT", "X2"])
+    wp = 40.0
+    yp = top + 3 * TRACK_PITCH - FIRST
+    add_tracks(blk, "p", yp + FIRST, -TRACK_PITCH, ["REF", "F1", "F2"])
+    top = add_tracks(blk, "p", yp + wp - FIRST, TRACK_PITCH, ["FB", "CS"])
+    wl = 30.0
+    yl = top + 5 * TRACK_PITCH - FIRST
+    add_tracks(blk, "l", yl + FIRST, -TRACK_PITCH, ["X2", "OUT", "VCP", "VBP", "CS"])
+    add_tracks(blk, "l", yl + wl + NEAR, TRACK_PITCH, ["P1", "P2", "VIN"])
+
+    # draw the sinks, the input pair and the loads
+    rows = {
+        "n": (yn, wn, "GND", [
+            matched(5.0, wn, "GND", ("XMN1",) * 2, ("XMN2",) * 2, "F1", "F2", {"VBN": "bottom"}),
+            ("mos", 0.25, 20.0, ["F1", "OUT"], ["XMC1"], {"VCN": "bottom"}, ()),
+            ("mos", 0.25, 20.0, ["F2", "X2"], ["XMC2"], {"VCN": "bottom"}, ())]),
+        "p": (yp, wp, "CS", [
+            matched(4.125, wp, "CS", ("XM1A", "XM1B"), ("XM2A", "XM2B"), "F1", "F2",
+                    {"REF": "bottom", "FB": "top"})]),
+        "l": (yl, wl, "VIN", [
+            matched(5.0, wl, "VIN", ("XMP1",) * 2, ("XMP2",) * 2, "P1", "P2", {"X2": "bottom"}),
+            ("mos", 0.5, 20.0, ["P1", "OUT", "P1"], ["XMPC1"] * 2, {"VCP": "bottom"}, ()),
+            ("mos", 0.5, 20.0, ["P2", "X2", "P2"], ["XMPC2"] * 2, {"VCP": "bottom"}, ()),
+            ("mos", 1.0, 20.0, ["VIN", "CS", "VIN"], ["XMT"] * 2, {"VBP": "bottom"}, ())]),
+    }
+    ends = {}
+    for row, (y0, w, rail, items) in rows.items():
+        ends[row] = draw_row(blk, row, y0, w, rail, items, devices, junctions,
+                             well=row != "n", lvt=row == "p")
+
+    # join the rows on trunks right of every row
+    x_right = add_trunks(blk, max(ends.values()) + 1.0, ["CS", "F1", "F2", "OUT", "X2"])
+    finish_tracks(blk, -0.8, x_right, ports)
+    label_ports(blk, ports, -0.6)
+    report_junctions(junctions)
+    return blk
+
+
+def br_divider():
+    """Feedback divider: ten res_high_po bars in a row inside a substrate ring."""
+    blk = Block("br_divider")
+
+    # R1 sits at 1, 4, 5, 8 and R2 at 2, 3, 6, 7, so both halves share one centroid.
+    order = ["RDA", "R1A", "R2A", "R2B", "R1B", "R1C", "R2C", "R2D", "R1D", "RDB"]
+    width = 1.41
+    body = 71.5
+    head = 2.16
+    pitch = 2.0
+    slot = (0.19, 2.0)
+    low_track = (-3.0, -2.5)
+    high_track = (body + 2.5, body + 3.0)
+    fb_track = (body + 3.4, body + 3.9)
+    ring_gap = 1.0
+    ring_bottom = -3.6
+    ring_top = body + 4.5
+    ring_width = 0.41
+
+    left = [index * pitch for index in range(len(order))]
+    right = [x + width for x in left]
+    last = len(order) - 1
+    print(f"  {len(order)} bars of {width} x {body} um at {pitch} um pitch")
+
+    # draw the bars and their contacted heads
+    # A resistor contact is a 0.19 x 2.0 slot, so the heads take two slots, not square cuts.
+    for x1, x2 in zip(left, right):
+        blk.box("poly", x1, -head, x2, body + head)
+        blk.box("polyres", x1, 0, x2, body)
+        for y1 in (-head, body):
+            blk.box("li1", x1, y1, x2, y1 + head)
+            for sx in (x1 + 0.255, x2 - 0.255 - slot[0]):
+                blk.box("licon", sx, y1 + 0.08, sx + slot[0], y1 + 0.08 + slot[1])
+
+    # cover the row with the resistor implants
+    blk.box("rpm", left[0] - 0.2, -head - 0.2, right[last] + 0.2, body + head + 0.2)
+    blk.box("psdm", left[0] - 0.11, -head - 0.11, right[last] + 0.11, body + head + 0.11)
+    blk.box("npc", left[0] - 0.095, -head - 0.095, right[last] + 0.095, body + head + 0.095)
+
+    # tie the substrate around the row
+    ring_x1 = left[0] - ring_gap
+    ring_x2 = right[last] + ring_gap
+    tap_ring(blk, ring_x1, ring_bottom, ring_x2, ring_top, ring_width)
+
+    # join N4 and N6 at the bottom and take N1 and N3 under the row
+    for first, second in ((2, 3), (6, 7)):
+        blk.box("li1", left[first], -head, right[second], 0)
+    for first, second in ((1, 4), (5, 8)):
+        blk.box("li1", left[first], low_track[0], right[first], 0)
+        blk.box("li1", left[second], low_track[0], right[second], 0)
+        blk.box("li1", left[first], low_track[0], right[second], low_track[1])
+
+    # join N2 at the top and take N5 over it
+    blk.box("li1", left[4], body, right[5], body + head)
+    for index in (3, 6):
+        blk.box("li1", left[index], body, right[index], high_track[1])
+    blk.box("li1", left[3], high_track[0], right[6], high_track[1])
+
+    # tie both dummies and the R2D end to the ring
+    for y1 in (-head, body):
+        blk.box("li1", ring_x1 - ring_width, y1, right[0], y1 + head)
+        blk.box("li1", left[last], y1, ring_x2 + ring_width, y1 + head)
+    blk.box("li1", left[7], body, right[7], high_track[1])
+    blk.box("li1", left[7], high_track[0], ring_x2 + ring_width, high_track[1])
+
+    # bring VOUT and FB up on met1
+    for index in (1, 2, 8):
+        blk.cuts("mcon", left[index], body, right[index], body + head, CUT, MCON_SP, 0.1)
+        blk.box("met1", left[index], body, right[index], fb_track[1])
+    blk.box("met1", left[2], fb_track[0], right[8], fb_track[1])
+
+    # label the ports
+    label(blk, "met1", (left[1] + right[1]) / 2, fb_track[0], "VOUT")
+    label(blk, "met1", (left[5] + right[5]) / 2, sum(fb_track) / 2, "FB")
+    label(blk, "li1", (ring_x1 + ring_x2) / 2, ring_bottom - ring_width / 2, "VSS")
+
+    # mark the outline
+    edge = ring_width + IMPLANT
+    blk.box("boundary", ring_x1 - edge, ring_bottom - edge, ring_x2 + edge, ring_top + edge)
+    return blk
+
+
+def br_sense_mirror():
+    """Sense mirror: VBN sinks in two rows, a row of small NMOS, the VIN well row, two MIM caps on top."""
+    blk = Block("br_sense_mirror")
+    ports = ["VIN", "GND", "EN", "IBIAS", "VG", "VOUT", "VBP", "VBN", "VCP", "VCN", "VINS"]
+    junctions = {}
+    keepers = ["XQKN" + s for s in "ABCDEF"]
+    pullups = ["XWKP" + s for s in "ABCD"]
+    devices = {
+        "XMEP": ("ENB", "EN", "VIN"), "XMEN": ("ENB", "EN", "GND"),
+        "XMSH": ("IBIAS", "ENB", "GND"), "XMUB": ("VBP", "EN", "VIN"),
+        "XMUC": ("VCP", "EN", "VIN"), "XMDC": ("VCN", "ENB", "GND"),
+        "XMDN": ("VBN", "ENB", "GND"), "XMSW": ("IBIAS", "EN", "VBN"),
+        "XMNS": ("VBN", "VBN", "GND"), "XMSE": ("SNS", "VG", "VINS"),
+        "XMDA": ("VX", "VX", "VOUT"), "XMDB": ("VBN", "VX", "SNS"), "XMNX": ("VX", "VBN", "GND"),
+        "XMPB": ("VBP", "VBP", "VIN"), "XMNB": ("VBP", "VBN", "GND"),
+        "XMPP": ("VCP", "VCP", "VIN"), "XMNP": ("VCP", "VBN", "GND"),
+        "XMPN": ("VCN", "VBP", "VIN"), "XMNN": ("VCN", "VCN", "NS"), "XMNR": ("NS", "VBN", "GND"),
+        "XQGD": ("GD", "GD", "VIN"), "XQFPA": ("DD", "GD", "VIN"), "XQFPB": ("DD", "GD", "VIN"),
+        "XQGS": ("GD", "VBN", "GND"), "XQDN": ("DD", "DD", "GND"), "XQFN": ("VG", "DD", "GND"),
+        "XWGU": ("GU", "GU", "GND"), "XWFUA": ("DU", "GU", "GND"), "XWFUB": ("DU", "GU", "GND"),
+        "XWNB": ("VBU", "VBN", "GND"), "XWPB": ("VBU", "VBU", "VIN"),
+        "XWGB": ("GU", "VBU", "VIN"), "XWDP": ("DU", "DU", "VIN"), "XWFQ": ("VG", "DU", "VIN"),
+    }
+    devices |= {name: ("DD", "VBN", "GND") for name in keepers}
+    devices |= {name: ("DU", "VBU", "VIN") for name in pullups}
+
+    # stack the rows from the bottom, each with its tracks
+    ya, wa = 3.0, 20.0
+    add_tracks(blk, "a", ya + FIRST, -TRACK_PITCH, ["VBN", "GND"])
+    top = add_tracks(blk, "a", ya + wa + NEAR, TRACK_PITCH, ["VX", "VBP"])
+    wb = 20.0
+    yb = top + 2 * TRACK_PITCH - FIRST
+    add_tracks(blk, "b", yb + FIRST, -TRACK_PITCH, ["VBN", "GND"])
+    top = add_tracks(blk, "b", yb + wb + NEAR, TRACK_PITCH, ["VCP", "NS", "GD", "DD", "VBU"])
+    wc = 2.0
+    low = ["EN", "ENB", "DD", "GU", "VCN", "GND"]
+    yc = top + len(low) * TRACK_PITCH - FIRST
+    add_tracks(blk, "c", yc + FIRST, -TRACK_PITCH, low)
+    top = add_tracks(blk, "c", yc + wc + NEAR, TRACK_PITCH, ["IBIAS", "VBN", "VG", "DU", "NS"])
+    wd = 10.0
+    low = ["EN", "VCP", "VBP", "VX", "VG", "GD", "DU", "VBU"]
+    yd = top + len(low) * TRACK_PITCH - FIRST
+    add_tracks(blk, "d", yd + FIRST, -TRACK_PITCH, low)
+    top = add_tracks(blk, "d", yd + wd + NEAR, TRACK_PITCH,
+                     ["VIN", "ENB", "VCN", "VBN", "SNS", "VINS", "DD", "VOUT", "GU"])
+    top = add_tracks(blk, "cap", top + TRACK_PITCH, TRACK_PITCH, ["GD", "GU"])
+
+    # draw the VBN sinks, the small NMOS and the VIN well row
+    # MNS and MNX are interdigitated between dummies because MNX must copy MNS exactly.
+    # The detector units are identical fingers side by side, so their ratios hold at the corners.
+    rows = {
+        "a": (ya, wa, "GND", False, [
+            matched(5.0, 15.0, "GND", ("XMNS",) * 2, ("XMNX",) * 2, "VBN", "VX", {"VBN": "bottom"}),
+            ("mos", 5.0, 20.0, ["GND", "VBP", "GND", "VBP", "GND"], ["XMNB"] * 4, {"VBN": "bottom"}, (2,))]),
+        "b": (yb, wb, "GND", False, [
+            ("mos", 5.0, 20.0, ["GND", "VCP", "GND"], ["XMNP"] * 2, {"VBN": "bottom"}, ()),
+            "tap",
+            ("mos", 5.0, 12.0, ["GND", "NS", "GND"], ["XMNR"] * 2, {"VBN": "bottom"}, ()),
+            "tap",
+            ("mos", 5.0, 4.0, ["GD", "GND", "DD", "GND", "DD", "GND", "DD", "GND", "VBU"],
+             ["XQGS"] + keepers + ["XWNB"], {"VBN": "bottom"}, (1, 3, 5, 7))]),
+        "c": (yc, wc, "GND", False, [
+            ("mos", 0.15, 0.5, ["ENB", "GND"], ["XMEN"], {"EN": "bottom"}, ()),
+            ("mos", 0.15, 2.0, ["IBIAS", "GND"], ["XMSH"], {"ENB": "bottom"}, ()),
+            ("mos", 0.15, 1.0, ["VCN", "GND", "VBN"], ["XMDC", "XMDN"], {"ENB": "bottom"}, ()),
+            ("mos", 0.15, 2.0, ["IBIAS", "VBN"], ["XMSW"], {"EN": "bottom"}, ()),
+            "tap",
+            ("mos", 0.5, 1.0, ["DD"] + ["GND", "VG"] * 4 + ["GND"], ["XQDN"] + ["XQFN"] * 8,
+             {"DD": "bottom"}, ()),
+            ("mos", 1.0, 2.0, ["GU", "GND", "DU", "GND"], ["XWGU", "XWFUA", "XWFUB"], {"GU": "bottom"}, ()),
+            ("mos", 0.25, 1.25, ["VCN", "NS"], ["XMNN"], {"VCN": "bottom"}, ())]),
+        "d": (yd, wd, "VIN", True, [
+            ("mos", 0.15, 1.0, ["ENB", "VIN", "VBP"], ["XMEP", "XMUB"], {"EN": "bottom"}, ()),
+            ("mos", 0.15, 1.0, ["VIN", "VCP"], ["XMUC"], {"EN": "bottom"}, ()),
+            ("mos", 1.0, 0.5, ["VCP", "VIN"], ["XMPP"], {"VCP": "bottom"}, ()),
+            ("mos", 1.0, 10.0, ["VIN", "VBP", "VIN", "VBP", "VIN", "VCN"], ["XMPB"] * 4 + ["XMPN"],
+             {"VBP": "bottom"}, (2, 4)),
+            "tap",
+            ("mos", 0.5, 10.0, ["VOUT", "VX"], ["XMDA"], {"VX": "bottom"}, ()),
+            ("mos", 0.5, 10.0, ["SNS", "VBN"], ["XMDB"], {"VX": "bottom"}, ()),
+            ("mos", 0.35, 3.6, ["VINS", "SNS"], ["XMSE"], {"VG": "bottom"}, ()),
+            "tap",
+            ("mos", 1.0, 2.0, ["GD", "VIN", "DD", "VIN"], ["XQGD", "XQFPA", "XQFPB"], {"GD": "bottom"}, (1,)),
+            ("mos", 1.0, 2.0, ["VBU", "VIN", "DU", "VIN", "DU", "VIN", "GU"], ["XWPB"] + pullups + ["XWGB"],
+             {"VBU": "bottom"}, (1, 3, 5)),
+            ("mos", 0.5, 2.0, ["DU"] + ["VIN", "VG"] * 3 + ["VIN"], ["XWDP"] + ["XWFQ"] * 6,
+             {"DU": "bottom"}, (1, 3, 5))]),
+    }
+    ends = {}
+    for row, (y0, w, rail, well, items) in rows.items():
+        ends[row] = draw_row(blk, row, y0, w, rail, items, devices, junctions, well=well)
+
+    # join the rows on trunks right of every row
+    seen = {}
+    for row, net in blk.tracks:
+        seen.setdefault(net, set()).add(row)
+    crossing = [net for net, rows_of in seen.items() if len(rows_of) > 1]
+    x_right = add_trunks(blk, max(ends.values()) + 1.0, crossing)
+
+    # place both capacitors over one VOUT met3 plate above the tracks
+    # Nothing but the plate lies under a capm, which must not straddle any lower layer.
+    y_plate = top + 1.5
+    caps = {"GD": (1.0, 24.0), "GU": (27.0, 30.0)}
+    for net, (x1, size) in caps.items():
+        mim(blk, x1, y_plate + 1.0, size, size)
+        pad_x = x1 + size / 2 - 0.5
+        via2_pad(blk, pad_x, blk.tracks[("cap", net)][0])
+        blk.tracks[("cap", net)][1].append(pad_x)
+        blk.box("met4", pad_x + 0.1, blk.tracks[("cap", net)][0], pad_x + 1.1, y_plate + 2.0)
+    plate_x2 = max(x1 + size for x1, size in caps.values()) + 1.0
+    plate_y2 = y_plate + 1.0 + max(size for _, size in caps.values()) + 1.0
+    blk.box("met3", 0.0, y_plate, plate_x2, plate_y2)
+
+    # tie the plate down to the VOUT track between the capacitors
+    vout_y = blk.tracks[("d", "VOUT")][0]
+    strap_x = 26.0
+    blk.box("met3", strap_x - 0.3, vout_y - 0.3, strap_x + 0.3, y_plate + 0.5)
+    blk.box("via2", strap_x - VIA2 / 2, vout_y - VIA2 / 2, strap_x + VIA2 / 2, vout_y + VIA2 / 2)
+
+    finish_tracks(blk, -0.8, max(x_right, plate_x2), ports)
+    label_ports(blk, ports, -0.6)
+    report_junctions(junctions)
+    return blk
+
+
+def write(blk):
+    os.makedirs(OUT_DIR, exist_ok=True)
+    path = os.path.join(OUT_DIR, blk.name + ".gds")
+    blk.layout.write(path)
+    bbox = blk.cell.dbbox()
+    print(f"{path}: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    for draw in (br_error_amp, br_divider, br_sense_mirror):
+        print(f"drawing {draw.__name__}")
+        write(draw())

@@ -1,6 +1,8 @@
 # bombo-rail
 
-bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 100 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. A sense finger beside the pass device copies its current at 1:500, and that copy adds to the 1 uA bias floor, so the amplifier's tail idles at 1.3 uA at no load and its bias grows about 20 times at full load (load-tracking adaptive bias).
+bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 100 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. A sense finger beside the pass device copies its current at 1:500, and that copy adds to the 1 uA bias floor, so the amplifier's tail idles at 1.3 uA at no load and its bias grows about 20 times at full load (load-tracking adaptive bias). Two edge detectors, off at rest, pull the pass gate down or up while the output falls or rises fast, so a 10 mA load edge costs less than 250 mV at every corner.
+
+The error amplifier, the sense mirror and the divider are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
 
 ```
  VIN ──────────┬──────────────────────┬─────────────────────┐
@@ -33,55 +35,74 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | Cell | Contents |
 |---|---|
 | br_error_amp | pfet_01v8_lvt input pair in two halves a side, PMOS tail, NMOS folding sinks at 1.5 times the tail, NMOS cascodes, cascoded PMOS mirror load |
-| br_sense_mirror | sense finger with its drain held at VOUT, summing diode for the IBIAS floor and the sense current, bias legs for VBP, VCP and VCN, enable inverter and shunts |
-| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 7.2 pF cap_mim_m3_1 in series with a 10 kOhm res_high_po, gate pull-up while disabled |
-| br_divider | res_high_po divider of eight 16.75 kOhm units 1.41 um wide, with end dummies |
+| br_sense_mirror | sense finger with its own source pin (VINS) and its drain held at VOUT, summing diode for the IBIAS floor and the sense current, bias legs for VBP, VCP and VCN (a cascode replica on a sink replica), enable inverter and shunts, and the load-edge and unload-edge detectors with their MIM capacitors |
+| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 7.2 pF cap_mim_m3_1 in series with a 5.6 kOhm res_high_po, gate pull-up while disabled |
+| br_divider | res_high_po divider of eight 16.75 kOhm units 1.41 um wide, interdigitated with end dummies; its ground pin is VSS because ngspice ties every net named GND to node 0 |
 
-The long nets carry estimated wire capacitance in the top level, marked as estimates, until their blocks are drawn and extracted.
+`bombo_rail_open` brings out the pass device's supply (VINP), the sense finger's source (VINS) and the divider's ground (GDV) besides the split FB, so that the benches read those currents at sources of their own. `bombo_rail` ties them to VIN, VIN and GND.
+
+The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire capacitance in the top level, marked as estimates, because the top level is not drawn. Each drawn block's own wiring comes from its extraction.
 
 ## Results
 
-The table below is `build/signoff/bombo_rail/spec/table.md` from `signoff run signoff/bombo_rail.toml` on the schematic, with all four blocks as transistors at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. No figure comes from a layout yet, and none from the model.
+The table below comes from `signoff run signoff/bombo_rail.toml`, with br_error_amp, br_sense_mirror and br_divider extracted from their layouts (capacitance only) and br_pass as a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. The schematic column is an earlier run of the same configuration with no layout keys (every block from its SPICE netlist), made before the sense mirror's junction areas were taken from its drawing. No figure comes from the model.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Extracted | Where | Schematic | Status |
+|---|---|---|---|---|---|
+| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4088 V | ss_cold, mean + 3 sigma | 1.4070 V | met |
+| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3913 V | ss_cold, mean - 3 sigma | 1.3933 V | met |
+| Divider current | at least 8 uA | 8.70 uA | ff_hot | 8.70 uA | met |
+| Load regulation | at most 1 mV/mA | 0.051 mV/mA | ss_cold | 0.053 mV/mA | met |
+| Offset sigma at 10 mA | at most 1.5 mV | 1.131 mV | tt, 30 samples | 0.905 mV | met |
+| Offset sigma at no load | at most 1.5 mV | 1.126 mV | tt, 30 samples | 0.943 mV | met |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 236.6 mV | ff_hot, 1.7 V | 220.8 mV | met |
+| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 177.4 mV | ff_hot, 1.7 V | 186.2 mV | met |
+| Settling after the load edge, 10 mV | at most 5 us | 1.19 us | ff_hot, 1.7 V | 1.17 us | met |
+| Settling after the unload edge, 10 mV | at most 5 us | 2.35 us | ff_hot, 1.7 V | 2.73 us | met |
+| Phase margin, 0 to 10 mA | at least 45 deg | 59.8 deg | tt, 1.95 V | 59.1 deg | met |
+| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 19.4 dB | ss_cold, 1.95 V | 19.9 dB | met |
+| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 40.5 dB | ff_hot, 1.7 V | 40.8 dB | met |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 2.6 dB | ff_hot, 1.7 V | 2.8 dB | missed |
+| Quiescent current, no load | at most 25 uA | 19.5 uA | tt, 1.95 V | 19.6 uA | met |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.2 uVrms | ff_hot | 55.5 uVrms | met |
+| Output after start-up and 5 mA | 1.372 to 1.428 V | 1.4002 V | tt | 1.3998 V | met |
+| Start-up time from EN | at most 100 us | 32.2 us | ff_hot | 26.2 us | met |
+| Start-up peak | at most 1.7 V | 1.403 V | tt | 1.403 V | met |
+| Model undershoot against the transistors | at most 25% | | | | not built |
+| VIN minus the pair's common source | at least 0.15 V | 0.247 V | ss_cold | 0.245 V | met |
+| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.153 V | ss_cold | 0.140 V | met |
+| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.004 V | ff_hot | 0.033 V | met |
+| Sense ratio at 10 mA | 0.75 to 1.25 | 0.996 | ss_cold | 0.996 | met |
+| Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | 0.3 V | met |
+
+The rows from the gain margin down, the no-load offset and the 250 mV step targets are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz is a stretch row and gates nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection. The folding-node margin is thin once the sense mirror is extracted, as is the undershoot target at the crossing ff, 105 C with res low (242.7 mV against 250 mV). Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+`signoff run signoff/crossings.toml` holds the same rows at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. With the same three blocks extracted every row is met there. Its worst figures are undershoot 242.7 mV (ff, 105 C, passives low), gain margin 17.6 dB (ss, -40 C, passives high, 1.95 V), phase margin 60.1 deg, supply rejection at 10 kHz 42.1 dB, load regulation 0.072 mV/mA and start-up in 35.9 us.
+
+## Layout
+
+`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the three GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas below are the bounding boxes from `signoff run` on each configuration.
+
+| Block | Configuration | Area | Block row | Worst |
 |---|---|---|---|---|
-| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4089 V | ss_cold, mean + 3 sigma | met |
-| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3917 V | ff_hot, mean - 3 sigma | met |
-| Divider current | at least 8 uA | 8.70 uA | ff_hot | met |
-| Load regulation | at most 1 mV/mA | 0.087 mV/mA | tt | met |
-| Offset sigma at 10 mA | at most 1.5 mV | 0.956 mV | tt, 30 samples | met |
-| Offset sigma at no load | at most 1.5 mV | 0.884 mV | tt, 30 samples | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV | 277.6 mV | ff_hot, 1.7 V | met |
-| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV | 267.4 mV | ff_hot, 1.95 V | met |
-| Settling after the load edge, 10 mV | at most 5 us | 1.21 us | ff_hot, 1.7 V | met |
-| Settling after the unload edge, 10 mV | at most 5 us | 4.25 us | ff_hot, 1.7 V | met |
-| Phase margin, 0 to 10 mA | at least 45 deg | 60.4 deg | ss_cold, 1.95 V | met |
-| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 41.1 dB | ff_hot, 1.7 V | met |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 4.4 dB | ff_hot, 1.7 V | missed |
-| Quiescent current, no load | at most 25 uA | 19.0 uA | tt, 1.95 V | met |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 57.3 uVrms | ff_hot | met |
-| Output after start-up and 5 mA | 1.372 to 1.428 V | 1.3998 V | ff_hot | met |
-| Start-up time from EN | at most 100 us | 18.2 us | tt | met |
-| Start-up peak | at most 1.7 V | 1.407 V | tt | met |
-| Model undershoot against the transistors | at most 25% | | | not built |
-| VIN minus the pair's common source | at least 0.15 V | 0.245 V | ss_cold | met |
-| Pass gate above the amplifier's floor, 10 mA, 1.7 V | above 0 V | 0.099 V | ss_cold | met |
-| Sense ratio at 10 mA | 0.75 to 1.25 | 0.996 | ss_cold | met |
-| Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | met |
+| br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 64.7 dB |
+| br_sense_mirror | `signoff/br_sense_mirror.toml` | 11,872 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.997 |
+| br_divider | `signoff/br_divider.toml` | 1,813 um2 | ratio error at 3 sigma of 30 samples, within 0.4% | 0.125% |
 
-The last four rows and the no-load offset are the project's own rows in `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz is a stretch row and gates nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection. Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
+Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The pass device, Cc and Rz are estimated at 3,500 to 6,600 um2 (doc/design_notes.md).
 
 ## Running
 
-You need the tools that the machine image provides: ngspice, python3, GNU make, and `signoff`, the project's sign-off command. `signoff` is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the tools that the machine image provides: ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), python3, GNU make, and `signoff`, the project's sign-off command. `signoff` is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the measurement tests, prints `signoff/pending`, then `signoff run signoff/bombo_rail.toml` whole, and fails on `SIGNOFF FAIL` or `ERROR` |
+| `make test` | runs the measurement tests, draws the core, prints `signoff/pending`, then `signoff run` whole on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or `ERROR` |
+| `make layout` | draws br_error_amp, br_sense_mirror and br_divider into `build/gds/` |
 | `make sim` | start-up from EN and a 5 mA load at tt (`make sim CORNER=ff_hot` for another corner), printing its figures |
 | `signoff sim signoff/bombo_rail.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
-The whole sign-off takes about 2.5 minutes on 8 cores. CI runs `.ci/run`, which calls `make test`.
+The whole sign-off takes about 12 minutes on 8 cores, most of it in the regulator's mismatch runs on the extracted blocks. CI runs `.ci/run`, which calls `make test`.
 
 ## Benches
 
@@ -89,18 +110,19 @@ Each bench is a plain ngspice deck in `benches/`. The bench feeds VREF through 1
 
 | Bench | Deck | Figures |
 |---|---|---|
-| accuracy | DC sweep of the load from 0 to 10 mA at 1.7, 1.8 and 1.95 V | vout_max_v, vout_min_v, idiv_min_ua, load_mv_per_ma, cs_headroom_v, gate_margin_v, sense_ratio_0m1, sense_ratio_1m, sense_ratio_10m |
+| accuracy | DC sweep of the load from 0 to 10 mA at 1.7, 1.8 and 1.95 V | vout_max_v, vout_min_v, idiv_min_ua, load_mv_per_ma, line_mv, cs_headroom_v, gate_margin_v, sink_margin_v, sense_ratio_0m1, sense_ratio_1m, sense_ratio_10m |
 | offset | DC at 0 and 10 mA | vos_mv, vos_noload_mv = V(FB) - V(REF) |
 | step | 0.1 to 10 mA and back, 1 us edges, 20 us at each level | undershoot_mv, overshoot_mv, settle_load_us, settle_unload_us |
-| loop | loop gain broken at FB by double injection, at 0, 10 uA, 100 uA, 1 mA, 3 mA and 10 mA | pm_deg for each load |
+| loop | loop gain broken at FB by double injection, at 0, 10 uA, 100 uA, 1 mA, 3 mA and 10 mA | pm_deg, gm_db and ugf_khz for each load |
 | psrr | AC on VIN at 10 mA | psrr_10k_db, psrr_1m_db |
 | iq | transient, enabled, no load | iq_ua, the current of the VIN source alone |
 | noise | .noise at 10 mA, 10 Hz to 100 kHz | vn_uvrms |
 | function | EN held low, then raised, then a 5 mA load | vout_v, start_us, peak_v, off_margin_v |
 
-Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops.
+Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops.
 
 ## Documents
 
 - `doc/design_review.rst` lists the cases that broke the plan, with their fixes and the rows that cover them.
-- `doc/design_notes.md` lists the design failures met while building, with their causes and fixes.
+- `doc/design_notes.md` lists the design failures met while building, with their causes and fixes, and the area estimate of br_pass.
+- `doc/br_error_amp.png`, `doc/br_sense_mirror.png` and `doc/br_divider.png` are pictures of the drawn blocks, generated by `layout/picture.py`.

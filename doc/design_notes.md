@@ -4,7 +4,7 @@ Each entry is a design failure met while building bombo-rail, with its cause and
 
 ## Pass gate against the amplifier's floor at ss_cold
 
-The first circuit left the pass gate only 7 mV above the point where the output cascode leaves saturation, at ss_cold, 10 mA and 1.7 V (`accuracy.gate_margin_v`). The folding node sat at 0.34 V while the sinks needed only 0.08 V. The cause was the VCN leg, a single diode that enters strong inversion at full load while the cascode stays near weak inversion, so VCN rose about 0.33 V over the bias range and the cascode's VGS only 0.16 V. Two changes fixed it. The output cascodes moved from 40/0.5 to 20/0.25 um, whose higher threshold lowers the folding node most at ss, -40 C. The VCN leg now carries a third of the unit current into a 0.5/1.5 um diode. The margin is 99 mV at ss_cold (accuracy bench, sign-off run). A shorter VCN diode gives more margin, but it brings the sinks within 35 mV of VDSAT at the floor bias at ss_cold, so it was not taken. A VCN stack that tracks both inversion regions (a cascode replica on a sink replica) is the better fix and is not built yet.
+The first circuit left the pass gate only 7 mV above the point where the output cascode leaves saturation, at ss_cold, 10 mA and 1.7 V (`accuracy.gate_margin_v`). The folding node sat at 0.34 V while the sinks needed only 0.08 V. The cause was the VCN leg, a single diode that enters strong inversion at full load while the cascode stays near weak inversion, so VCN rose about 0.33 V over the bias range and the cascode's VGS only 0.16 V. Two changes fixed it. The output cascodes moved from 40/0.5 to 20/0.25 um, whose higher threshold lowers the folding node most at ss, -40 C. The VCN leg now carries a third of the unit current into a 0.5/1.5 um diode. The margin is 99 mV at ss_cold (accuracy bench, sign-off run). A shorter VCN diode gives more margin, but it brings the sinks within 35 mV of VDSAT at the floor bias at ss_cold, so it was not taken. That stack is now built (see the folding nodes at the floor bias below), and the gate margin is judged against a 100 mV allowance for the cascode in place of the model's VDSAT, so that it survives extraction.
 
 ## Unload settling at ff_hot
 
@@ -12,8 +12,40 @@ With a floor bias of 1 uA the output took 5.4 us (1.7 V) and 5.1 us (1.95 V) to 
 
 ## Undershoot at ff_hot
 
-Undershoot is 278 mV at ff_hot in the sign-off run, against the 300 mV limit and the 200 mV target. The lowest point comes about 0.19 us after the load edge starts, while the load is still near 2 mA, before the adaptive bias has grown. A larger floor barely moved it (272 mV with the summing diode at 40/5 um), and a smaller one broke regulation at full load. The dip is set by how fast the pass gate can be pulled down through Rz and Cc and by the pass device's Cgs. It is still open as a margin, not as a failed row.
+Undershoot was 278 mV at ff_hot in the first sign-off run, and 286 to 287 mV at two crossings (ss, 105 C, 1.7 V and ff, 105 C with res low), against the 300 mV limit. The lowest point came about 0.1 us after the load edge started, with the load near 1 mA. The pass gate then follows VOUT only through Cc against Cgs (about 0.65 of the drop), and the amplifier slews from its floor bias. A larger floor barely moved it, and a larger Cc would have slowed the loop. The fix is a pair of edge detectors in br_sense_mirror that are off at rest and pull the pass gate down (or up) while VOUT falls (or rises) faster than a threshold set by the bias. Undershoot is now 221 mV and overshoot 186 mV at ff_hot (`signoff run signoff/bombo_rail.toml`, schematic), and 221 mV and 192 mV at worst over the crossings (`signoff run signoff/crossings.toml`, schematic).
+
+## Edge detectors switched on at rest
+
+The first cut of the detectors mirrored 1 um wide diodes into 2 um wide copies. At ss_cold the narrow diode's threshold moved away from the copy's, the pull-up copy outran its keeper, and the detector pushed about 0.2 uA into the pass gate at rest. The output sat at 1.367 V at 0.1 mA (`signoff sim signoff/bombo_rail.toml step --corner ss_cold --samples 0` on that state). Every ratio in the detectors is now made of repeated identical units.
+
+## Pull-down detector against unload settling
+
+With the pull-down keeper at four units the detector's threshold at the floor bias was about 0.08 V/us. The output's fall back to 1.4 V after the unload edge crossed it, the detector pulled the pass gate down again, and settling after the unload edge grew to 4.79 us at ff_hot (`signoff sim ... step --corner ff_hot --samples 0` on that state). Six keeper units double the threshold, and unload settling is 2.73 us at ff_hot in the sign-off run.
+
+## DC sweeps stalled by the pull-up detector
+
+With the pull-up's bias and keeper on VBP, every point of the accuracy deck's DC sweeps failed Newton's method under ngspice's HSPICE-compatible mode and went through dynamic gmin stepping, so an accuracy run took 80 to 90 s in place of 8 s. Skipping gmin stepping (`gminsteps=0`) was tried and refused: source stepping then left the output unsettled at no load, reading 1.4075 V and a sense ratio of 1.64 at ff, 105 C with res low (`signoff sim signoff/crossings.toml accuracy --corner ff_hot_rc_low --samples 0` on that state). The loop from VBP through the tail, the pass gate and the sense current back to the keeper was the cause. The pull-up now hangs on its own diode, VBU, fed by a sink on VBN, and the sweep converges directly.
+
+## Divider current read as zero
+
+The first reworked accuracy deck read 0 uA through the divider's ground pin. ngspice joins every net named GND to node 0, also inside a subcircuit, so the 0 V source on GDV carried nothing. The divider's ground pin is now VSS, and the top level ties it to GND.
+
+## Folding nodes at the floor bias
+
+The single-diode VCN left the folding nodes at 64 to 131 mV at no load, at or below 4 kT/q at every corner (`sink_margin_v` from -10 to -1 mV in `signoff sim ... accuracy --samples 0` on that state), while at 10 mA they sat 0.15 V above the sinks' VDSAT. VCN now comes from a cascode replica over a sink replica on VBN. With the sink replica exactly as strong as its current needs, its drain voltage is undefined and the sweep failed to regulate. At 1.2 times the folding nodes sit 33 mV or more above 4 kT/q at every corner and crossing, and the gate margin at ss_cold rose from 56 mV to 140 mV against the 100 mV allowance (sign-off runs on the schematic).
+
+## Gain margin at 10 mA
+
+The loop bench's gain margin was 9.6 dB at ss_cold, 1.95 V and 10 mA. The loop gain stayed near -10 dB from 10 to 20 MHz, then lost 100 degrees within an octave: Rz (10 kOhm) and the pass device's Cgs form a pole pair in the local loop through Cc. Rz of 1.41 x 24 um (about 5.6 kOhm) gives at least 18.5 dB at every corner and crossing, and the phase margin stays at 59 degrees or more.
 
 ## Supply rejection at 1 MHz
 
-Rejection at 1 MHz and 10 mA is 4.4 to 8.3 dB in the sign-off run, against the 20 dB stretch figure. The full-load loop gain is near unity at 1 MHz (crossover 1.3 to 2.5 MHz, printed as ugf_khz by the loop bench), and with no output capacitor the rejection there rests on the pass gate's coupling through Cgs and Cc against the 100 pF load. No size of the pass device or Cc that keeps the other rows met was found to reach 20 dB.
+Rejection at 1 MHz and 10 mA is 2.8 to 7.5 dB in the sign-off run, against the 20 dB stretch figure. The full-load loop gain is near unity at 1 MHz (crossover 1.3 to 2.5 MHz, printed as ugf_khz by the loop bench), and with no output capacitor the rejection there rests on the pass gate's coupling through Cgs and Cc against the 100 pF load. No size of the pass device or Cc that keeps the other rows met was found to reach 20 dB.
+
+## Divider noise shares after extraction
+
+The first circuit's noise deck also printed the divider's and Rz's share of the output noise from each resistor's own noise vector, to show that the poly resistors are noisy in ngspice. Extraction renumbers the divider's units, so the sign-off deck now prints the total alone. The shares are not printed by any run of the current files.
+
+## Area
+
+The drawn blocks' areas are the bounding boxes that `signoff run` reports on each block's own configuration: br_error_amp 9,215 um2, br_sense_mirror 11,872 um2 (about 1,500 um2 of it the two detector capacitors), br_divider 1,813 um2, so 22,900 um2 for the drawn core. br_pass is not drawn. As an estimate, its 500 fingers of 3.6/0.35 um at about 0.7 um pitch in rows 5.5 um tall take about 1,900 um2, or about 3,000 um2 with taps and a guard ring. Cc is 3,600 um2 of MIM and Rz about 60 um2. With Cc placed over the pass device the block is near 3,500 um2, and side by side near 6,600 um2.
