@@ -48,12 +48,13 @@ XMPP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58
 XMNP VCP VBN GND GND sky130_fd_pr__nfet_01v8 w=40 l=5 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * VCN leg, a cascode replica on a sink replica
-* MNN runs at four times the output cascode's current density and MNR is a sink copy 1.2 times too
-* strong for 1/3 I_B, so MNR sits just below saturation and the folding nodes follow the sinks' VDSAT:
-* about 5 kT/q at the floor and 0.15 to 0.2 V at 10 mA. At 1.0 times MNR's VDS is undefined.
+* MNN runs at four times the output cascode's current density and MNR is a sink copy 1.1 times too
+* strong for 1/3 I_B, so MNR sits just below saturation and the folding nodes follow the sinks' VDSAT.
+* At 1.0 times MNR's VDS is undefined, and at 1.2 times the extracted folding nodes came within 4 mV
+* of 4 kT/q at ff_hot.
 XMPN VCN VBP VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=3 pd=20.58 ps=20.6
 XMNN VCN VCN NS GND sky130_fd_pr__nfet_01v8 w=1.25 l=0.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMNR NS VBN GND GND sky130_fd_pr__nfet_01v8 w=24 l=5 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMNR NS VBN GND GND sky130_fd_pr__nfet_01v8 w=22 l=5 ad=3.19 as=6.38 pd=22.58 ps=45.16
 
 * load-edge detector, pulls the pass gate down while VOUT falls fast
 * QGS sinks I_B/15 through the diode QGD. QFP copies twice that against a keeper of six times, so DD

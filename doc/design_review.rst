@@ -223,7 +223,7 @@ schematic unless the row names another run.
        4 kT/q, so the sinks left saturation when cold.
      - Minor
      - VCN comes from a cascode replica at four times the cascode's current
-       density on a sink replica 1.2 times too strong for its current, so
+       density on a sink replica 1.1 times too strong for its current, so
        the folding nodes follow the sinks' VDSAT over the bias range.
      - Row ``sink_margin`` (the lower folding node less 4 kT/q at 0 and
        10 mA, every input) at every corner and crossing, and

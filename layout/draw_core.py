@@ -534,7 +534,7 @@ def br_sense_mirror():
         "b": (yb, wb, "GND", False, [
             ("mos", 5.0, 20.0, ["GND", "VCP", "GND"], ["XMNP"] * 2, {"VBN": "bottom"}, ()),
             "tap",
-            ("mos", 5.0, 12.0, ["GND", "NS", "GND"], ["XMNR"] * 2, {"VBN": "bottom"}, ()),
+            ("mos", 5.0, 11.0, ["GND", "NS", "GND"], ["XMNR"] * 2, {"VBN": "bottom"}, ()),
             "tap",
             ("mos", 5.0, 4.0, ["GD", "GND", "DD", "GND", "DD", "GND", "DD", "GND", "VBU"],
              ["XQGS"] + keepers + ["XWNB"], {"VBN": "bottom"}, (1, 3, 5, 7))]),
