@@ -45,47 +45,47 @@ The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire c
 
 ## Results
 
-The table below comes from `signoff run signoff/bombo_rail.toml`, with br_error_amp, br_sense_mirror and br_divider extracted from their layouts (capacitance only) and br_pass as a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. The schematic column is an earlier run of the same configuration with no layout keys (every block from its SPICE netlist), made before the sense mirror's junction areas were taken from its drawing. No figure comes from the model.
+The table below comes from `signoff run signoff/bombo_rail.toml`, with br_error_amp, br_sense_mirror and br_divider extracted from their layouts (capacitance only) and br_pass as a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. The schematic column is an earlier run of the same configuration with no layout keys (every block from its SPICE netlist), made before the sense mirror's junction areas were taken from its drawing and before its VCN sink replica went from 24 to 22 um. No figure comes from the model.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
-| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4088 V | ss_cold, mean + 3 sigma | 1.4070 V | met |
-| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3913 V | ss_cold, mean - 3 sigma | 1.3933 V | met |
+| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4083 V | ss_cold, mean + 3 sigma | 1.4070 V | met |
+| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3912 V | ff_hot, mean - 3 sigma | 1.3933 V | met |
 | Divider current | at least 8 uA | 8.70 uA | ff_hot | 8.70 uA | met |
-| Load regulation | at most 1 mV/mA | 0.051 mV/mA | ss_cold | 0.053 mV/mA | met |
-| Offset sigma at 10 mA | at most 1.5 mV | 1.131 mV | tt, 30 samples | 0.905 mV | met |
-| Offset sigma at no load | at most 1.5 mV | 1.126 mV | tt, 30 samples | 0.943 mV | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 236.6 mV | ff_hot, 1.7 V | 220.8 mV | met |
-| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 177.4 mV | ff_hot, 1.7 V | 186.2 mV | met |
+| Load regulation | at most 1 mV/mA | 0.057 mV/mA | ff_hot | 0.053 mV/mA | met |
+| Offset sigma at 10 mA | at most 1.5 mV | 1.116 mV | tt, 30 samples | 0.905 mV | met |
+| Offset sigma at no load | at most 1.5 mV | 1.127 mV | tt, 30 samples | 0.943 mV | met |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 236.3 mV | ff_hot, 1.7 V | 220.8 mV | met |
+| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 176.4 mV | ff_hot, 1.7 V | 186.2 mV | met |
 | Settling after the load edge, 10 mV | at most 5 us | 1.19 us | ff_hot, 1.7 V | 1.17 us | met |
-| Settling after the unload edge, 10 mV | at most 5 us | 2.35 us | ff_hot, 1.7 V | 2.73 us | met |
+| Settling after the unload edge, 10 mV | at most 5 us | 2.33 us | ff_hot, 1.7 V | 2.73 us | met |
 | Phase margin, 0 to 10 mA | at least 45 deg | 59.8 deg | tt, 1.95 V | 59.1 deg | met |
-| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 19.4 dB | ss_cold, 1.95 V | 19.9 dB | met |
-| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 40.5 dB | ff_hot, 1.7 V | 40.8 dB | met |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 2.6 dB | ff_hot, 1.7 V | 2.8 dB | missed |
-| Quiescent current, no load | at most 25 uA | 19.5 uA | tt, 1.95 V | 19.6 uA | met |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.2 uVrms | ff_hot | 55.5 uVrms | met |
-| Output after start-up and 5 mA | 1.372 to 1.428 V | 1.4002 V | tt | 1.3998 V | met |
-| Start-up time from EN | at most 100 us | 32.2 us | ff_hot | 26.2 us | met |
-| Start-up peak | at most 1.7 V | 1.403 V | tt | 1.403 V | met |
+| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 19.8 dB | ss_cold, 1.95 V | 19.9 dB | met |
+| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 40.7 dB | ff_hot, 1.7 V | 40.8 dB | met |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 2.7 dB | ff_hot, 1.7 V | 2.8 dB | missed |
+| Quiescent current, no load | at most 25 uA (design target 21 uA) | 19.6 uA | tt, 1.95 V | 19.6 uA | met |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.9 uVrms | ff_hot | 55.5 uVrms | met |
+| Output after start-up and 5 mA | 1.372 to 1.428 V | 1.3998 V | ff_hot | 1.3998 V | met |
+| Start-up time from EN | at most 100 us | 32.1 us | ff_hot | 26.2 us | met |
+| Start-up peak | at most 1.7 V | 1.402 V | tt | 1.403 V | met |
 | Model undershoot against the transistors | at most 25% | | | | not built |
 | VIN minus the pair's common source | at least 0.15 V | 0.247 V | ss_cold | 0.245 V | met |
-| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.153 V | ss_cold | 0.140 V | met |
-| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.004 V | ff_hot | 0.033 V | met |
+| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.132 V | ss_cold | 0.140 V | met |
+| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.046 V | ff_hot | 0.033 V | met |
 | Sense ratio at 10 mA | 0.75 to 1.25 | 0.996 | ss_cold | 0.996 | met |
 | Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | 0.3 V | met |
 
-The rows from the gain margin down, the no-load offset and the 250 mV step targets are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz is a stretch row and gates nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection. The folding-node margin is thin once the sense mirror is extracted, as is the undershoot target at the crossing ff, 105 C with res low (242.7 mV against 250 mV). Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
+The rows from the gain margin down, the no-load offset, the 250 mV step targets and the 21 uA quiescent target are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz is a stretch row and gates nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection. The undershoot target has little margin at the crossing ff, 105 C with res low (242.2 mV against 250 mV). Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
 
-`signoff run signoff/crossings.toml` holds the same rows at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. With the same three blocks extracted every row is met there. Its worst figures are undershoot 242.7 mV (ff, 105 C, passives low), gain margin 17.6 dB (ss, -40 C, passives high, 1.95 V), phase margin 60.1 deg, supply rejection at 10 kHz 42.1 dB, load regulation 0.072 mV/mA and start-up in 35.9 us.
+`signoff run signoff/crossings.toml` holds the same rows at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. With the same three blocks extracted every row is met there. Its worst figures are undershoot 242.2 mV (ff, 105 C, passives low), gain margin 17.5 dB (ss, -40 C, passives high, 1.95 V), phase margin 60.2 deg, supply rejection at 10 kHz 42.3 dB, load regulation 0.061 mV/mA, folding nodes 42 mV above 4 kT/q and start-up in 35.6 us.
 
 ## Layout
 
-`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the three GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas below are the bounding boxes from `signoff run` on each configuration.
+`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the three GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block.
 
 | Block | Configuration | Area | Block row | Worst |
 |---|---|---|---|---|
-| br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 64.7 dB |
+| br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 57.3 dB |
 | br_sense_mirror | `signoff/br_sense_mirror.toml` | 11,872 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.997 |
 | br_divider | `signoff/br_divider.toml` | 1,813 um2 | ratio error at 3 sigma of 30 samples, within 0.4% | 0.125% |
 
@@ -102,7 +102,7 @@ You need the tools that the machine image provides: ngspice, Magic, netgen, KLay
 | `make sim` | start-up from EN and a 5 mA load at tt (`make sim CORNER=ff_hot` for another corner), printing its figures |
 | `signoff sim signoff/bombo_rail.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
-The whole sign-off takes about 12 minutes on 8 cores, most of it in the regulator's mismatch runs on the extracted blocks. CI runs `.ci/run`, which calls `make test`.
+The whole sign-off takes about 9 minutes on 8 cores, most of it in the regulator's mismatch runs on the extracted blocks. CI runs `.ci/run`, which calls `make test`.
 
 ## Benches
 

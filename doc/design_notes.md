@@ -12,7 +12,7 @@ With a floor bias of 1 uA the output took 5.4 us (1.7 V) and 5.1 us (1.95 V) to 
 
 ## Undershoot at ff_hot
 
-Undershoot was 278 mV at ff_hot in the first sign-off run, and 286 to 287 mV at two crossings (ss, 105 C, 1.7 V and ff, 105 C with res low), against the 300 mV limit. The lowest point came about 0.1 us after the load edge started, with the load near 1 mA. The pass gate then follows VOUT only through Cc against Cgs (about 0.65 of the drop), and the amplifier slews from its floor bias. A larger floor barely moved it, and a larger Cc would have slowed the loop. The fix is a pair of edge detectors in br_sense_mirror that are off at rest and pull the pass gate down (or up) while VOUT falls (or rises) faster than a threshold set by the bias. Undershoot is now 221 mV and overshoot 186 mV at ff_hot (`signoff run signoff/bombo_rail.toml`, schematic), and 221 mV and 192 mV at worst over the crossings (`signoff run signoff/crossings.toml`, schematic).
+Undershoot was 278 mV at ff_hot in the first sign-off run, and 286 to 287 mV at two crossings (ss, 105 C, 1.7 V and ff, 105 C with res low), against the 300 mV limit. The lowest point came about 0.1 us after the load edge started, with the load near 1 mA. The pass gate then follows VOUT only through Cc against Cgs (about 0.65 of the drop), and the amplifier slews from its floor bias. A larger floor barely moved it, and a larger Cc would have slowed the loop. The fix is a pair of edge detectors in br_sense_mirror that are off at rest and pull the pass gate down (or up) while VOUT falls (or rises) faster than a threshold set by the bias. Undershoot is now 221 mV and overshoot 186 mV at ff_hot on the schematic (`signoff run signoff/bombo_rail.toml` without layout keys), and 236 mV and 176 mV with the core extracted. Over the crossings the worst are 242 mV and 174 mV with the core extracted (`signoff run signoff/crossings.toml`). Extraction adds about 15 mV of undershoot at ff_hot. Scratch step runs on the extracted sense mirror gave 222 mV with all of its wiring capacitance removed and 234 mV with only the capacitance on DD kept, so most of it comes from DD, the pull-down's gate node, whose track runs to a trunk at the block's right edge.
 
 ## Edge detectors switched on at rest
 
@@ -32,7 +32,7 @@ The first reworked accuracy deck read 0 uA through the divider's ground pin. ngs
 
 ## Folding nodes at the floor bias
 
-The single-diode VCN left the folding nodes at 64 to 131 mV at no load, at or below 4 kT/q at every corner (`sink_margin_v` from -10 to -1 mV in `signoff sim ... accuracy --samples 0` on that state), while at 10 mA they sat 0.15 V above the sinks' VDSAT. VCN now comes from a cascode replica over a sink replica on VBN. With the sink replica exactly as strong as its current needs, its drain voltage is undefined and the sweep failed to regulate. At 1.2 times the folding nodes sit 33 mV or more above 4 kT/q at every corner and crossing, and the gate margin at ss_cold rose from 56 mV to 140 mV against the 100 mV allowance (sign-off runs on the schematic).
+The single-diode VCN left the folding nodes at 64 to 131 mV at no load, at or below 4 kT/q at every corner (`sink_margin_v` from -10 to -1 mV in `signoff sim ... accuracy --samples 0` on that state), while at 10 mA they sat 0.15 V above the sinks' VDSAT. VCN now comes from a cascode replica over a sink replica on VBN. With the sink replica exactly as strong as its current needs, its drain voltage is undefined, and a scratch run with it regulated at 1.48 V. At 1.2 times the schematic gave 33 mV of margin, but only 4 mV at ff_hot with the sense mirror extracted (33 mV again with the sense mirror alone back on its schematic). Which drawn device moves the ratio was not isolated. A likely one is the VBP diode, drawn as four 10 um fingers, which copies into the 10 um VCN source more closely than one 40 um device. At 1.1 times the margin is 46 to 65 mV at the three corners with the sense mirror extracted (`signoff sim ... accuracy --samples 0`), and 2 to 60 mV over ten mismatch samples at ff_hot (`--samples 10`). The row is judged without mismatch, and a larger sample run may find cases below zero.
 
 ## Gain margin at 10 mA
 
@@ -40,7 +40,7 @@ The loop bench's gain margin was 9.6 dB at ss_cold, 1.95 V and 10 mA. The loop g
 
 ## Supply rejection at 1 MHz
 
-Rejection at 1 MHz and 10 mA is 2.8 to 7.5 dB in the sign-off run, against the 20 dB stretch figure. The full-load loop gain is near unity at 1 MHz (crossover 1.3 to 2.5 MHz, printed as ugf_khz by the loop bench), and with no output capacitor the rejection there rests on the pass gate's coupling through Cgs and Cc against the 100 pF load. No size of the pass device or Cc that keeps the other rows met was found to reach 20 dB.
+Rejection at 1 MHz and 10 mA is 2.7 dB at worst in the sign-off run with the core extracted (2.8 dB on the schematic), against the 20 dB stretch figure. The full-load loop gain is near unity at 1 MHz (crossover 1.3 to 2.5 MHz, printed as ugf_khz by the loop bench), and with no output capacitor the rejection there rests on the pass gate's coupling through Cgs and Cc against the 100 pF load. No size of the pass device or Cc that keeps the other rows met was found to reach 20 dB.
 
 ## Divider noise shares after extraction
 
