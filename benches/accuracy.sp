@@ -84,8 +84,8 @@ foreach supply 1.7 1.8 1.95
   echo "sense_ratio_10m = $&r10"
 
   * pass gate against the amplifier's floor at full load and 1.7 V
-  * The output cascode needs a VDS of 100 mV. The largest VDSAT that the models gave it at
-  * 10 mA over the three corners was 81 mV.
+  * The output cascode needs a VDS of 100 mV. A schematic run with a VDSAT probe gave it at most
+  * 81 mV at 10 mA over the three corners.
   let margin = v(xdut.vg)[100] - v(xdut.xea.f1)[100] - 0.1
   if $supply = 1.7
     echo "gate_margin_v = $&margin"
