@@ -18,7 +18,8 @@ XPS VINP VG VOUT EN br_pass
 XDV VOUT FBD GDV br_divider
 
 * estimated wire loads
-* Each leaves when the block that owns its net is drawn and extracted.
+* These nets run between blocks, and the top level is not drawn, so they stay estimates while
+* each drawn block's own wiring comes from its extraction.
 CWVG VG GND 100f
 CWVOUT VOUT GND 200f
 CWFB FBD GND 20f

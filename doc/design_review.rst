@@ -183,9 +183,11 @@ Cases from the review of the first circuit
 
 The first circuit was read cell by cell and its benches were run without
 mismatch at the three corners and at the crossings of the specification's
-ranges. Figures in the fix column come from ``signoff run
-signoff/bombo_rail.toml`` and ``signoff run signoff/crossings.toml`` on the
-schematic unless the row names another run.
+ranges. The failing cases are the figures of that review. The rows named in
+the last column hold each fix, and their figures are in the README's results
+from ``signoff run`` on each configuration. The 81 mV VDSAT in C5 comes from a
+schematic run of the accuracy deck with a device probe, which is not kept as a
+bench.
 
 .. list-table::
    :header-rows: 1
