@@ -1,0 +1,30 @@
+* bombo-rail model run: load-edge detector, output falling with the gate on a source
+.include model_header.spice
+.include model_cells.spice
+.include model_bias.spice
+
+* supplies and bench sources
+VIN vin 0 1.7
+VEN en 0 1.7
+VREF ref_src 0 0.7
+RREF ref_src vref 10k
+IB vin ibias 1u
+RIB vin ibias 100meg
+
+* amplifier and bias at 0.1 mA of pass current, the feedback input held at balance
+* The output falls at 0.8 V/us for 0.5 us and at 1.6 V/us for 0.35 us, long enough for the
+* detector to settle, each edge followed by a slow return at 0.03 V/us, under its threshold.
+VG vg 0 {gate_bias}
+VFB fb 0 {feedback_bias}
+VOUT vout 0 pwl(0 1.4 5u 1.4 5.5u 1.0 10u 1.0 23.33u 1.4 25u 1.4 25.35u 0.84 30u 0.84 48.67u 1.4 50u 1.4)
+XEA vin 0 vref fb vg vbp vbn vcp vcn br_error_amp
+XSM vin 0 en ibias vg vout vbp vbn vcp vcn vin br_sense_mirror
+
+.tran 2n 50u 0 5n
+
+.control
+save v(vout) vg#branch
+run
+wrdata detector_down v(vout) vg#branch
+.endc
+.end
