@@ -290,9 +290,14 @@ and with small ngspice circuits of the kit's devices.
      - A VIN edge of 0.25 V/us fires the pull-down detector through QGD
        and draws 1.1 to 1.3 pC from the pass gate.
      - Minor
-     - None yet. No row steps VIN. The kick is bounded by Q/Cc, about
-       0.17 V, before the loop responds.
-     - Not covered. A line-step bench is still to be written.
+     - None in the circuit. benches/line.sp steps VIN from 1.7 to 1.95 V
+       and back in 1 us at 0.1 and 10 mA. In the tt run at 0.1 mA, DD rose
+       to 0.35 V on the rising edge, and the output deviation on both edges
+       followed the gate lagging VIN while the amplifier sank or sourced its
+       1.6 uA floor against Cc times 0.25 V/us (about 2 uA).
+     - Row line_step_target (at most 250 mV, the load-step target). Worst
+       in `signoff sim` runs: 195 mV at ff_hot and 0.1 mA, 173 mV at
+       ss_cold, 184 mV at tt.
    * - D4
      - The start-up ramp pushes GD above VIN, and QGS takes about 16 us to
        bring it back, so a load edge within that time gets no fast path.

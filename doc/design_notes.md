@@ -49,3 +49,19 @@ The first circuit's noise deck also printed the divider's and Rz's share of the 
 ## Area
 
 The drawn blocks' areas are the bounding boxes that `signoff run` reports on each block's own configuration: br_error_amp 9,215 um2, br_sense_mirror 11,872 um2 (about 1,500 um2 of it the two detector capacitors), br_divider 1,813 um2, so 22,900 um2 for the drawn core. br_pass is not drawn. As an estimate, its 500 fingers of 3.6/0.35 um at about 0.7 um pitch in rows 5.5 um tall take about 1,900 um2, or about 3,000 um2 with taps and a guard ring. Cc is 3,600 um2 of MIM and Rz about 60 um2. With Cc placed over the pass device the block is near 3,500 um2, and side by side near 6,600 um2.
+
+## Model pass device fit
+
+The model's pass device first used the EKV forward-less-reverse form with the square law. Fitted to the pass run's gate sweeps at VSD of 0.1, 0.3 and 0.55 V at tt, it missed by up to 48% (at 0.1 V and the highest gate drive), with its threshold pinned at the search's edge. Raising the softplus to a fitted exponent in place of 2, as velocity saturation does, and adding channel-length modulation brings every point from 10 uA to 20 mA within 9%. The exponent comes out near 1.15 at tt.
+
+## Model undershoot without the delays
+
+The first model had a load-edge detector that conducted as soon as the output fell, and a bias that followed the pass current at once. Its undershoot at tt was 111 mV against 202 mV on the transistors, a 45% error (model bench run by hand on the tt netlist). The detector run shows that the detector's node must charge before its mirror conducts, about 0.23 us at 0.8 V/us and 0.14 us at 1.6 V/us, and the bias run shows the summing diode's node following a gate step as a logistic with a time constant near 0.5 us at the floor. With both in the model, each from its own run, the error is 9.8% at tt, 4.2% at ss_cold and 13.1% at ff_hot (`signoff sim signoff/bombo_rail.toml model --samples 0`).
+
+## What the model does not follow
+
+In the model's step at tt the load-edge detector's node reaches 3.4 of the 3.9 pC that it needs, so the detector never conducts before the output turns. On the transistors it does act. A trial with the detector capacitor at 12 x 12 um moved the transistor undershoot from 202 to 238 mV at tt and left the model's at 222 mV. Cc as one unit in place of four moved the transistors from 202 to 265 mV at tt and from 236 to 285 mV at ff_hot, and the model from 222 to 232 mV and from 267 to 264 mV. So the model agrees on the nominal design within the 25% row, but it is not a tool for judging the detector's or Cc's size. The planted fault cc_one_unit is therefore held by the row model_step_target, on the transistor side of the model bench. (The trials were `signoff sim ... model --corner tt` and `--corner ff_hot` in a scratch copy.)
+
+## Line step at no load
+
+benches/line.sp moves VIN between 1.7 and 1.95 V in 1 us. At 0.1 mA the output moves by 173 to 195 mV at the three corners and at 10 mA by 18 to 33 mV (`signoff sim ... line --at load=...`). At no load the pass gate must follow VIN through Cc, which takes Cc times 0.25 V/us, about 2 uA, while the amplifier has 1.6 uA at its floor, so the gate lags VIN by about 15 mV and the pass current changes by a third. The row line_step_target holds it at the 250 mV load-step target. A faster line edge at no load will move the output further.
