@@ -9,7 +9,7 @@ CONFIGS := $(filter-out $(INCLUDED),$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: test checks signoff sim pending layout model-params model-test clean
+.PHONY: test checks signoff sim datasheet pending layout model-params model-test clean
 
 # run the measurement tests, draw the core, then every sign-off configuration
 test: checks layout signoff
@@ -34,6 +34,16 @@ layout:
 # start-up and 5 mA at one corner
 sim:
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER) --samples 0
+
+# draw the datasheet's curves into doc/ from fresh bench runs
+VENV := build/venv
+datasheet: $(VENV)/.matplotlib
+	SIGNOFF=$(SIGNOFF) $(VENV)/bin/python doc/plot_datasheet.py
+
+$(VENV)/.matplotlib:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install matplotlib
+	touch $@
 
 # refresh the model's parameter files from the model bench at each corner
 model-params:

@@ -39,6 +39,9 @@ foreach supply 1.7 1.8 1.95
   alter ven dc = $supply
   dc iload 0 10m 0.1m
 
+  * write the datasheet curve
+  wrdata load_sweep_$supply v(vout)
+
   * output and load regulation
   let vo = v(vout)
   .include regulation.ctl

@@ -21,6 +21,9 @@ ILOAD vout 0 pwl(0 0 130u 0 131u 5m)
 .control
 run
 
+* write the datasheet curve
+wrdata startup v(en) v(vout)
+
 * while disabled
 meas tran ibias_off_v max v(ibias) from=1u to=19.9u
 meas tran vg_off_v max v(xdut.xcore.vg) from=1u to=19.9u

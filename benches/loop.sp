@@ -25,6 +25,9 @@ foreach load 0 10e-6 100e-6 1e-3 3e-3 10e-3
   alter iload dc = $load
   echo "load $load A"
   .include loop_gain.ctl
+
+  * write the datasheet curve
+  wrdata loop_gain_$load loop_db loop_ph
 end
 .endc
 .end

@@ -20,6 +20,9 @@ ILOAD vout 0 10m
 .control
 ac dec 40 10 100meg
 
+* write the datasheet curve
+wrdata psrr_vout vdb(vout)
+
 * convert the output swing to rejection
 meas ac vout_10k_db find vdb(vout) at=10e3
 meas ac vout_1m_db find vdb(vout) at=1e6
