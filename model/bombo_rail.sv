@@ -11,7 +11,7 @@ module bombo_rail #(
   output real  iq
 );
   localparam real BOLTZMANN_OVER_Q = 8.617333e-5;
-  localparam int  PARAMETER_COUNT = 35;
+  localparam int  PARAMETER_COUNT = 37;
 
   // corner and bench
   real temperature_c;         // corner temperature, from the block runs' header
@@ -57,10 +57,12 @@ module bombo_rail #(
   real up_threshold;          // unload-edge detector run: threshold over the source current at 10 mA
   real up_charge;             // unload-edge detector run: current times its delay to half, A s
 
-  // quiescent current, input less pass
-  real iq_floor;              // regulator run: at no load, 1.8 V
-  real iq_ratio;              // regulator run: change over 0 to 10 mA at 1.8 V, per ampere
-  real iq_disabled;           // regulator run: EN low, 1.8 V
+  // bias currents, from VIN beside the pass device and from VOUT through the sense drain
+  real iq_floor;              // regulator run: input less pass current at no load, 1.8 V
+  real iq_ratio;              // regulator run: its change over 0 to 10 mA at 1.8 V, per ampere
+  real iq_disabled;           // regulator run: input current with EN low, 1.8 V
+  real draw_floor;            // regulator run: pass current less load and divider, no load, 1.8 V
+  real draw_ratio;            // regulator run: its change over 0 to 10 mA at 1.8 V, per ampere
 
   // state
   real vg;
@@ -72,6 +74,7 @@ module bombo_rail #(
   real slope_out;
   real slope_drop;
   logic ready;
+  logic started;
 
   // read the parameter file named by +model_params
   task automatic set_parameter(input string name, input real value, output bit known);
@@ -111,6 +114,8 @@ module bombo_rail #(
     else if (name == "iq_floor") iq_floor = value;
     else if (name == "iq_ratio") iq_ratio = value;
     else if (name == "iq_disabled") iq_disabled = value;
+    else if (name == "draw_floor") draw_floor = value;
+    else if (name == "draw_ratio") draw_ratio = value;
     else known = 1'b0;
   endtask
 
@@ -144,10 +149,11 @@ module bombo_rail #(
     if (count != PARAMETER_COUNT)
       $fatal(1, "bombo_rail: %s holds %0d parameters, not %0d", path, count, PARAMETER_COUNT);
 
-    // start disabled and discharged
+    // start disabled and discharged, the gate taken from VIN on the first step
     vout = 0.0;
-    vg = vin;
-    vin_last = vin;
+    vg = 0.0;
+    vin_last = 0.0;
+    started = 1'b0;
     ipass = 0.0;
     sink_limit = 0.0;
     down_stored = 0.0;
@@ -209,6 +215,11 @@ module bombo_rail #(
     real dvg;
     real dvout;
 
+    if (ready && !started) begin
+      vg = vin;
+      vin_last = vin;
+      started = 1'b1;
+    end
     if (ready) begin
       dt = STEP_NS * 1e-9;
       dvin = (vin - vin_last) / dt;
@@ -252,8 +263,9 @@ module bombo_rail #(
         gate_current = (vin - vg) / gate_pullup;
       end
 
-      // output node: pass, load and divider
+      // output node: pass, load, divider and the sense drain
       output_current = ipass - iload - vout / divider_resistance;
+      if (en) output_current = output_current - draw_floor - draw_ratio * ipass;
 
       // gate and output through Cgs to VIN and Cc to VOUT
       gate_charge_rate = gate_current + gate_to_input * dvin;
@@ -275,7 +287,8 @@ module bombo_rail #(
       slope_out = dvout;
       slope_drop = dvout - dvin;
       vin_last = vin;
-      iq = en ? iq_floor + iq_ratio * ipass : iq_disabled;
+      // input current less the load
+      iq = en ? iq_floor + iq_ratio * ipass + ipass - iload : iq_disabled;
     end
   end
 endmodule

@@ -244,6 +244,9 @@ def block_runs(run_dir, temperature):
     passed = [points[(1.8, load)][current_pass] for load in (0.0, 0.01)]
     params["iq_floor"], params["iq_ratio"] = line_through(passed[0], quiescent[0],
                                                           passed[1], quiescent[1])
+    divided = [points[(1.8, load)][output] / params["divider_resistance"] for load in (0.0, 0.01)]
+    drawn = [passed[k] - load - divided[k] for k, load in enumerate((0.0, 0.01))]
+    params["draw_floor"], params["draw_ratio"] = line_through(passed[0], drawn[0], passed[1], drawn[1])
     disabled = numbers_after(log, "disabled")[0]
     params["iq_disabled"] = disabled[1] - disabled[2]
 

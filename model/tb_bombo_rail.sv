@@ -25,8 +25,7 @@ module tb_bombo_rail;
   localparam real STATIC_TOLERANCE = 5e-6;
   // difference of two settled readings
   localparam real DELTA_TOLERANCE = 2.0 * STATIC_TOLERANCE;
-  // Quiescent current, exact at rest too, as a share of the expected value. iq_ratio's part of
-  // it is about 2% at no load and iq_floor's about 5% at 10 mA.
+  // quiescent current, exact at rest too, as a share of the expected value
   localparam real IQ_TOLERANCE = 0.002;
   // output while disabled at the start, as a share of the target: only the leakage of the off
   // pass device charges it
@@ -43,7 +42,7 @@ module tb_bombo_rail;
   // side
   localparam real DECAY_MARGIN = 0.05;
 
-  localparam int NEEDED = 14;
+  localparam int NEEDED = 16;
 
   // set where declared, so that the model sees VIN when it reads it at time 0
   real vin = 1.8;
@@ -70,6 +69,8 @@ module tb_bombo_rail;
   real iq_floor;
   real iq_ratio;
   real iq_disabled;
+  real draw_floor;
+  real draw_ratio;
 
   // each input moves linearly from where it was to its new value over its edge
   real vin_from;
@@ -112,6 +113,8 @@ module tb_bombo_rail;
     else if (name == "iq_floor") begin iq_floor = value; index = 11; end
     else if (name == "iq_ratio") begin iq_ratio = value; index = 12; end
     else if (name == "iq_disabled") begin iq_disabled = value; index = 13; end
+    else if (name == "draw_floor") begin draw_floor = value; index = 14; end
+    else if (name == "draw_ratio") begin draw_ratio = value; index = 15; end
   endtask
 
   // read the "name value" lines of the file named by +model_params, as the model does
@@ -146,15 +149,19 @@ module tb_bombo_rail;
 
   // Settled output. The model's target at FB is
   //   vref + offset + divider_ratio * (load_slope * ipass + line_slope * (vin - block_supply)),
-  // FB is divider_ratio * vout, and at rest ipass = iload + vout / divider_resistance.
+  // FB is divider_ratio * vout, and at rest the pass current feeds the load, the divider and the
+  // sense drain: ipass = (iload + vout / divider_resistance + draw_floor) / (1 - draw_ratio).
   function automatic real static_output(input real supply, input real load);
-    return ((vref + offset) / divider_ratio + load_slope * load
-            + line_slope * (supply - block_supply)) / (1.0 - load_slope / divider_resistance);
+    real share;
+    share = 1.0 - draw_ratio;
+    return ((vref + offset) / divider_ratio + load_slope * (load + draw_floor) / share
+            + line_slope * (supply - block_supply))
+           / (1.0 - load_slope / (divider_resistance * share));
   endfunction
 
   // pass current at rest, from the present output
   function automatic real pass_at_rest(input real load);
-    return load + vout / divider_resistance;
+    return (load + vout / divider_resistance + draw_floor) / (1.0 - draw_ratio);
   endfunction
 
   // output capacitance on a fast edge: the load, and Cc in series with Cgs to VIN
@@ -223,10 +230,10 @@ module tb_bombo_rail;
                vout, static_output(supply, load), STATIC_TOLERANCE, 1.0, " V", 1e6, " uV");
   endtask
 
-  // quiescent current against its floor and its share of the pass current
+  // quiescent current: input less load, at rest the bias, the divider and the sense drain
   task automatic check_iq(input string what, input real load);
     real expected;
-    expected = iq_floor + iq_ratio * pass_at_rest(load);
+    expected = iq_floor + iq_ratio * pass_at_rest(load) + pass_at_rest(load) - load;
     check_near({"iq, ", what}, iq, expected, IQ_TOLERANCE * expected, 1e6, " uA", 1e9, " nA");
   endtask
 
@@ -296,7 +303,6 @@ module tb_bombo_rail;
     real light;
     real low_line;
     real early;
-    real bound;
     real dropout;
     real decay_from;
     real decay_to;
@@ -369,12 +375,6 @@ module tb_bombo_rail;
     check_range("load edge, drop over its first 5 ns over the charge drawn / C", early,
                 EARLY_SHARE_LOW, EARLY_SHARE_HIGH, 1'b0, 1.0, "");
     settle(EDGE_NS + SETTLE_NS - EARLY_NS);
-    // The charge that the edge draws over the load capacitance is what the output would lose by
-    // the edge's end if the pass current stood still. It lies far above the output itself, so
-    // the early check above and the specification's limit below carry the weight.
-    bound = (10e-3 - 0.1e-3) * EDGE_NS * 1e-9 / (2.0 * load_capacitance);
-    check_range("undershoot, within the edge's charge over the load capacitance", level - lowest,
-                0.0, bound, 1'b1, 1e3, " mV");
     check_range("undershoot, within the specification", level - lowest, 0.0, STEP_LIMIT, 1'b1,
                 1e3, " mV");
     check_static("1.7 V, 10 mA", 1.7, 10e-3);

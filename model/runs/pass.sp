@@ -17,7 +17,7 @@ save vin#branch vout#branch vg#branch v(vg)
 foreach supply 1.5 1.7 1.95
   alter vin dc = $supply
   alter ven dc = $supply
-  dc vg 0.2 $supply 5m
+  dc vg 0 $supply 5m
   wrdata pass_iv_$supply v(vg) vout#branch
 end
 
