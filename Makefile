@@ -11,8 +11,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: test checks signoff sim datasheet pending layout model-params model-test clean
 
-# run the measurement tests, draw the core, then every sign-off configuration
-test: checks layout signoff
+# run the measurement tests and the model's bench, draw the core, then every sign-off configuration
+test: checks model-test layout signoff
 
 checks:
 	@echo "== measurement tests"
