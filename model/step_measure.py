@@ -48,6 +48,8 @@ def value_at(times, values, when):
 def undershoot_mv(times, values, start, end):
     """Output at the step's start less its lowest point before the end, in mV."""
     level = value_at(times, values, start)
+
+    # refuse a waveform that stops inside the window
     value_at(times, values, end)
     window = [value for time, value in zip(times, values) if start <= time <= end]
     return (level - min(window + [value_at(times, values, end)])) * 1000
@@ -56,6 +58,8 @@ def undershoot_mv(times, values, start, end):
 def overshoot_mv(times, values, start, end):
     """Highest point after the step's start less the output at its start, in mV."""
     level = value_at(times, values, start)
+
+    # refuse a waveform that stops inside the window
     value_at(times, values, end)
     window = [value for time, value in zip(times, values) if start <= time <= end]
     return (max(window + [value_at(times, values, end)]) - level) * 1000

@@ -4,6 +4,8 @@ bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 
 
 The error amplifier, the sense mirror and the divider are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
 
+For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog model of the regulator with ports vin, iload, en, vout and iq. It follows the output against load, input, enable and time through two nodes, the pass gate and the output, with the amplifier's bias-limited slew and the edge detectors. Its parameters come from block runs at each corner through the extracted netlist, and its undershoot on the 0.1 to 10 mA step lies within 13% of the transistors at every corner. `doc/datasheet.md` gives the electrical characteristics, the accuracy budget, the main curves and the model's use and limits.
+
 ```
  VIN ──────────┬──────────────────────┬─────────────────────┐
                │                      │                     │
@@ -45,39 +47,43 @@ The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire c
 
 ## Results
 
-The table below comes from `signoff run signoff/bombo_rail.toml`, with br_error_amp, br_sense_mirror and br_divider extracted from their layouts (capacitance only) and br_pass as a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. The schematic column is an earlier run of the same configuration with no layout keys (every block from its SPICE netlist), made before the sense mirror's junction areas were taken from its drawing and before its VCN sink replica went from 24 to 22 um. No figure comes from the model.
+Every figure in the table below comes from one run, `signoff run signoff/bombo_rail.toml` (SR), except the line step, which comes from `signoff sim signoff/bombo_rail.toml line --corner C --samples 0 --at load=L` at each corner and load (LS). In both, br_error_amp, br_sense_mirror and br_divider are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
 
-| Row | Limit | Extracted | Where | Schematic | Status |
+| Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4083 V | ss_cold, mean + 3 sigma | 1.4070 V | met |
-| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3912 V | ff_hot, mean - 3 sigma | 1.3933 V | met |
-| Divider current | at least 8 uA | 8.70 uA | ff_hot | 8.70 uA | met |
-| Load regulation | at most 1 mV/mA | 0.057 mV/mA | ff_hot | 0.053 mV/mA | met |
-| Offset sigma at 10 mA | at most 1.5 mV | 1.116 mV | tt, 30 samples | 0.905 mV | met |
-| Offset sigma at no load | at most 1.5 mV | 1.127 mV | tt, 30 samples | 0.943 mV | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 236.3 mV | ff_hot, 1.7 V | 220.8 mV | met |
-| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 176.4 mV | ff_hot, 1.7 V | 186.2 mV | met |
-| Settling after the load edge, 10 mV | at most 5 us | 1.19 us | ff_hot, 1.7 V | 1.17 us | met |
-| Settling after the unload edge, 10 mV | at most 5 us | 2.33 us | ff_hot, 1.7 V | 2.73 us | met |
-| Phase margin, 0 to 10 mA | at least 45 deg | 59.8 deg | tt, 1.95 V | 59.1 deg | met |
-| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 19.8 dB | ss_cold, 1.95 V | 19.9 dB | met |
-| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 40.7 dB | ff_hot, 1.7 V | 40.8 dB | met |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 2.7 dB | ff_hot, 1.7 V | 2.8 dB | missed |
-| Quiescent current, no load | at most 25 uA (design target 21 uA) | 19.6 uA | tt, 1.95 V | 19.6 uA | met |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.9 uVrms | ff_hot | 55.5 uVrms | met |
-| Output after start-up and 5 mA | 1.372 to 1.428 V | 1.3998 V | ff_hot | 1.3998 V | met |
-| Start-up time from EN | at most 100 us | 32.1 us | ff_hot | 26.2 us | met |
-| Start-up peak | at most 1.7 V | 1.402 V | tt | 1.403 V | met |
-| Model undershoot against the transistors | at most 25% | | | | not built |
-| VIN minus the pair's common source | at least 0.15 V | 0.247 V | ss_cold | 0.245 V | met |
-| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.132 V | ss_cold | 0.140 V | met |
-| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.046 V | ff_hot | 0.033 V | met |
-| Sense ratio at 10 mA | 0.75 to 1.25 | 0.996 | ss_cold | 0.996 | met |
-| Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | 0.3 V | met |
+| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4083 V | ss_cold, mean + 3 sigma | SR | met |
+| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3912 V | ff_hot, mean - 3 sigma | SR | met |
+| Divider current | at least 8 uA | 8.70 uA | ff_hot | SR | met |
+| Load regulation | at most 1 mV/mA | 0.057 mV/mA | ff_hot | SR | met |
+| Offset sigma at 10 mA | at most 1.5 mV | 1.116 mV | tt, 30 samples | SR | met |
+| Offset sigma at no load | at most 1.5 mV | 1.127 mV | tt, 30 samples | SR | met |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 236.3 mV | ff_hot, 1.7 V | SR | met |
+| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 176.4 mV | ff_hot, 1.7 V | SR | met |
+| Settling after the load edge, 10 mV | at most 5 us | 1.19 us | ff_hot, 1.7 V | SR | met |
+| Settling after the unload edge, 10 mV | at most 5 us | 2.33 us | ff_hot, 1.7 V | SR | met |
+| Phase margin, 0 to 10 mA | at least 45 deg | 59.8 deg | tt, 1.95 V | SR | met |
+| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 19.8 dB | ss_cold, 1.95 V | SR | met |
+| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 40.7 dB | ff_hot, 1.7 V | SR | met |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 2.7 dB | ff_hot, 1.7 V | SR | missed |
+| Quiescent current, no load | at most 25 uA (design target 21 uA) | 19.6 uA | tt, 1.95 V | SR | met |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.9 uVrms | ff_hot | SR | met |
+| Output after start-up and 5 mA | 1.372 to 1.428 V | 1.3998 V | ff_hot | SR | met |
+| Start-up time from EN | at most 100 us | 32.1 us | ff_hot | SR | met |
+| Start-up peak | at most 1.7 V | 1.402 V | tt | SR | met |
+| Model undershoot against the transistors | at most 25% | 13.1% | ff_hot (model 267.1 mV, transistors 236.3 mV) | SR | met |
+| Transistor undershoot in the model bench (design row) | at most 250 mV | 236.3 mV | ff_hot, 1.7 V | SR | met |
+| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 195 mV | ff_hot, 0.1 mA | LS | met |
+| VIN minus the pair's common source | at least 0.15 V | 0.247 V | ss_cold | SR | met |
+| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.132 V | ss_cold | SR | met |
+| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.046 V | ff_hot | SR | met |
+| Sense ratio at 10 mA | 0.75 to 1.25 | 0.996 | ss_cold | SR | met |
+| Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | SR | met |
 
-The rows from the gain margin down, the no-load offset, the 250 mV step targets and the 21 uA quiescent target are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz is a stretch row and gates nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection. The undershoot target has little margin at the crossing ff, 105 C with res low (242.2 mV against 250 mV). Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
+The model's undershoot error is 10.1% at tt (222.5 against 202.0 mV) and 4.8% at ss_cold (175.5 against 167.6 mV). The rows from the gain margin down, the no-load offset, the 250 mV step and line targets and the 21 uA quiescent target are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz is a stretch row and gates nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection. The undershoot target has little margin at the crossing ff, 105 C with res low (242.2 mV against 250 mV). Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
 
-`signoff run signoff/crossings.toml` holds the same rows at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. With the same three blocks extracted every row is met there. Its worst figures are undershoot 242.2 mV (ff, 105 C, passives low), gain margin 17.5 dB (ss, -40 C, passives high, 1.95 V), phase margin 60.2 deg, supply rejection at 10 kHz 42.3 dB, load regulation 0.061 mV/mA, folding nodes 42 mV above 4 kT/q and start-up in 35.6 us.
+`signoff run signoff/crossings.toml` holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. With the same three blocks extracted every row is met there. Its worst figures are undershoot 242.2 mV (ff, 105 C, passives low), gain margin 17.5 dB (ss, -40 C, passives high, 1.95 V), phase margin 60.2 deg, supply rejection at 10 kHz 42.3 dB, load regulation 0.061 mV/mA, folding nodes 42 mV above 4 kT/q and start-up in 35.6 us.
+
+Two circuit faults and one layout fault are planted as patches that the sign-off applies to a copy. pair_standard_vt (the input pair as pfet_01v8) must fail cs_headroom, cc_one_unit (Cc as one MIM unit in place of four) must fail model_step_target, and divider_tap_wrong_bar must fail the divider's LVS. SR and the divider's sign-off catch all three.
 
 ## Layout
 
@@ -93,20 +99,23 @@ Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. 
 
 ## Running
 
-You need the tools that the machine image provides: ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), python3, GNU make, and `signoff`, the project's sign-off command. `signoff` is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the tools that the machine image provides: ngspice, Icarus Verilog, Verilator with a C++ compiler, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), python3, GNU make, and `signoff`, the project's sign-off command. `signoff` is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the measurement tests, draws the core, prints `signoff/pending`, then `signoff run` whole on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or `ERROR` |
+| `make test` | runs the measurement tests and `make model-test`, draws the core, prints `signoff/pending`, then `signoff run` whole on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or `ERROR` |
 | `make layout` | draws br_error_amp, br_sense_mirror and br_divider into `build/gds/` |
 | `make sim` | start-up from EN and a 5 mA load at tt (`make sim CORNER=ff_hot` for another corner), printing its figures |
+| `make model-test` | runs the model's testbench in Verilator and in Icarus Verilog with each corner's parameters |
+| `make model-params` | reruns the model bench at each corner and writes `model/params/` |
+| `make datasheet` | reruns the benches behind the datasheet's curves and draws them into `doc/`, with matplotlib installed from PyPI into `build/venv` |
 | `signoff sim signoff/bombo_rail.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
 The whole sign-off takes about 9 minutes on 8 cores, most of it in the regulator's mismatch runs on the extracted blocks. CI runs `.ci/run`, which calls `make test`.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. The bench feeds VREF through 10 kOhm, pushes IBIAS from VIN as 1 uA with 100 MOhm in parallel, and drives EN through 1 kOhm.
+Each bench but the model is a plain ngspice deck in `benches/`. The model bench's own decks are in `model/runs/`. The bench feeds VREF through 10 kOhm, pushes IBIAS from VIN as 1 uA with 100 MOhm in parallel, and drives EN through 1 kOhm.
 
 | Bench | Deck | Figures |
 |---|---|---|
@@ -118,11 +127,14 @@ Each bench is a plain ngspice deck in `benches/`. The bench feeds VREF through 1
 | iq | transient, enabled, no load | iq_ua, the current of the VIN source alone |
 | noise | .noise at 10 mA, 10 Hz to 100 kHz | vn_uvrms |
 | function | EN held low, then raised, then a 5 mA load | vout_v, start_us, peak_v, off_margin_v |
+| line | the input from 1.7 to 1.95 V and back in 1 us edges, at 0.1 and 10 mA | line_step_mv |
+| model | command bench `model/model_bench.py`: block runs write the model's parameters, then the transistors and the model take the 0.1 to 10 mA step at 1.7 V | model_undershoot_mv, transistor_undershoot_mv, undershoot_error_pct, model_overshoot_mv, transistor_overshoot_mv |
 
-Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops.
+Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
 
 ## Documents
 
+- `doc/datasheet.md` is the datasheet, with its curves drawn by `doc/plot_datasheet.py`.
 - `doc/design_review.rst` lists the cases that broke the plan, with their fixes and the rows that cover them.
 - `doc/design_notes.md` lists the design failures met while building, with their causes and fixes, and the area estimate of br_pass.
 - `doc/br_error_amp.png`, `doc/br_sense_mirror.png` and `doc/br_divider.png` are pictures of the drawn blocks, generated by `layout/picture.py`.
