@@ -47,7 +47,7 @@ The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire c
 
 ## Results
 
-Every figure in the table below comes from one run, `signoff run signoff/bombo_rail.toml` (SR), except the line step, which comes from `signoff sim signoff/bombo_rail.toml line --corner C --samples 0 --at load=L` at each corner and load (LS). In both, br_error_amp, br_sense_mirror and br_divider are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
+Every figure in the table below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) within `.ci/run` on a clean clone. In it br_error_amp, br_sense_mirror and br_divider are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Every figure in the table below comes from one run, `signoff run signoff/bombo_r
 | Start-up peak | at most 1.7 V | 1.402 V | tt | SR | met |
 | Model undershoot against the transistors | at most 25% | 13.1% | ff_hot (model 267.1 mV, transistors 236.3 mV) | SR | met |
 | Transistor undershoot in the model bench (design row) | at most 250 mV | 236.3 mV | ff_hot, 1.7 V | SR | met |
-| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 195 mV | ff_hot, 0.1 mA | LS | met |
+| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 195 mV | ff_hot, 0.1 mA | SR | met |
 | VIN minus the pair's common source | at least 0.15 V | 0.247 V | ss_cold | SR | met |
 | Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.132 V | ss_cold | SR | met |
 | Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.046 V | ff_hot | SR | met |
@@ -111,7 +111,7 @@ You need the tools that the machine image provides: ngspice, Icarus Verilog, Ver
 | `make datasheet` | reruns the benches behind the datasheet's curves and draws them into `doc/`, with matplotlib installed from PyPI into `build/venv` |
 | `signoff sim signoff/bombo_rail.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
-The whole sign-off takes about 9 minutes on 8 cores, most of it in the regulator's mismatch runs on the extracted blocks. CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which calls `make test`. On 8 cores `make test` took 805 s, of which the regulator's configuration took about 10 minutes, most of it in the mismatch runs and the model bench on the extracted blocks, and the model's testbench about 2 minutes.
 
 ## Benches
 

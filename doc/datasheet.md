@@ -48,8 +48,7 @@ The error amplifier is a folded cascode with a pfet_01v8_lvt input pair. The pas
 Min and max are taken over the three sign-off corners, tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Typ is tt. Rows that name an input were run at 1.7 and 1.95 V at each corner. Source E is the regulator with br_error_amp, br_sense_mirror and br_divider extracted from their layouts (capacitance only) and br_pass as a schematic, and M is the model.
 
 Runs:
-- SR: `signoff run signoff/bombo_rail.toml`, the run that this revision's sign-off repeats.
-- LS: `signoff sim signoff/bombo_rail.toml line --corner C --samples 0 --at load=L`, once for each corner and load.
+- SR: `signoff run signoff/bombo_rail.toml`, as `.ci/run` runs it on a clean clone.
 - BD: `signoff run signoff/br_divider.toml`, the divider block alone, extracted.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -66,8 +65,8 @@ Runs:
 | Overshoot | 10 to 0.1 mA in 1 us | 124.7 | 149.1 | 176.4 | mV | SR, E |
 | Settling to 10 mV after the load edge | | 1.01 | 1.07 | 1.19 | us | SR, E |
 | Settling to 10 mV after the unload edge | | 1.39 | 1.73 | 2.33 | us | SR, E |
-| Line step deviation | 1.7 to 1.95 V and back in 1 us, 0.1 mA | 173 | 184 | 195 | mV | LS, E |
-| Line step deviation | the same at 10 mA | 18 | 25 | 33 | mV | LS, E |
+| Line step deviation | 1.7 to 1.95 V and back in 1 us, 0.1 mA | 173 | 184 | 195 | mV | SR, E |
+| Line step deviation | the same at 10 mA | 18 | 25 | 33 | mV | SR, E |
 | Phase margin | 0, 10 uA, 100 uA, 1, 3 and 10 mA | 59.8 | 60.6 | 83.7 | deg | SR, E |
 | Gain margin | the same loads | 19.8 | 19.8 | 31.7 | dB | SR, E |
 | Supply rejection | 10 kHz, 10 mA | 40.7 | 43.8 | 47.2 | dB | SR, E |
