@@ -30,6 +30,18 @@ def figures(text, name):
     return found
 
 
+def compare(text, expected):
+    """Misses of each (figure, value, tolerance): printed exactly once, within tolerance."""
+    misses = []
+    for figure, value, tolerance in expected:
+        found = figures(text, figure)
+        if len(found) != 1:
+            misses.append(f"{figure} printed {len(found)} times")
+        elif abs(found[0] - value) > tolerance:
+            misses.append(f"{figure} = {found[0]}, expected {value} +/- {tolerance}")
+    return misses
+
+
 def has_error(text):
     return bool(re.search(r"(?m)^\s*Error", text))
 

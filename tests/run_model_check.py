@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from deckcheck import figures, report
+from deckcheck import compare, figures, report
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -37,13 +37,8 @@ def check(name, expected):
             misses.append("exit code 0 for an input that must be refused")
         return misses
     misses = [] if done.returncode == 0 else [f"exit code {done.returncode}: {done.stderr.strip()}"]
-    for figure, value in zip(FIGURES, expected):
-        tolerance = TOLERANCE[figure.rsplit("_", 1)[1]]
-        if len(found[figure]) != 1:
-            misses.append(f"{figure} printed {len(found[figure])} times")
-        elif abs(found[figure][0] - value) > tolerance:
-            misses.append(f"{figure} = {found[figure][0]}, expected {value} +/- {tolerance}")
-    return misses
+    tolerances = [TOLERANCE[figure.rsplit("_", 1)[1]] for figure in FIGURES]
+    return misses + compare(text, zip(FIGURES, expected, tolerances))
 
 
 if __name__ == "__main__":

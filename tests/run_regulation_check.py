@@ -3,7 +3,7 @@
 
 import sys
 
-from deckcheck import figures, has_error, report, run_deck
+from deckcheck import compare, has_error, report, run_deck
 
 FIGURES = ("vout_max_v", "vout_min_v", "load_mv_per_ma", "line_mv")
 TOLERANCE = (1e-5, 1e-5, 0.005, 0.05)
@@ -26,14 +26,7 @@ def check(name, expected):
         return [] if has_error(text) else ["the input was not refused with an error"]
     if has_error(text):
         return ["ngspice reported an error on a good input"]
-    misses = []
-    for figure, value, tolerance in zip(FIGURES, expected, TOLERANCE):
-        found = figures(text, figure)
-        if len(found) != 1:
-            misses.append(f"{figure} printed {len(found)} times")
-        elif abs(found[0] - value) > tolerance:
-            misses.append(f"{figure} = {found[0]}, expected {value} +/- {tolerance}")
-    return misses
+    return compare(text, zip(FIGURES, expected, TOLERANCE))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 
 import sys
 
-from deckcheck import figures, report, run_deck
+from deckcheck import compare, figures, report, run_deck
 
 FIGURES = ("undershoot_mv", "overshoot_mv", "settle_load_us", "settle_unload_us")
 TOLERANCE = {"mv": 1.0, "us": 0.03}
@@ -26,14 +26,8 @@ def check(name, expected):
     found = {figure: figures(text, figure) for figure in FIGURES}
     if expected is None:
         return [f"{figure} = {values} printed for an input that must be refused" for figure, values in found.items() if values]
-    misses = []
-    for figure, value in zip(FIGURES, expected):
-        tolerance = TOLERANCE[figure.rsplit("_", 1)[1]]
-        if len(found[figure]) != 1:
-            misses.append(f"{figure} printed {len(found[figure])} times")
-        elif abs(found[figure][0] - value) > tolerance:
-            misses.append(f"{figure} = {found[figure][0]}, expected {value} +/- {tolerance}")
-    return misses
+    tolerances = [TOLERANCE[figure.rsplit("_", 1)[1]] for figure in FIGURES]
+    return compare(text, zip(FIGURES, expected, tolerances))
 
 
 if __name__ == "__main__":
