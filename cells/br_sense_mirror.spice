@@ -61,6 +61,10 @@ XMNR NS VBN GND GND sky130_fd_pr__nfet_01v8 w=22 l=5 ad=3.19 as=6.38 pd=22.58 ps
 * rests at ground and QFN is off. A falling VOUT draws C.dV/dt out of GD through QCD, and once QFP
 * outruns the keeper the excess is mirrored eight times onto VG. No static current reaches VG.
 * The ratioed devices are repeated unit fingers because narrow devices shift apart at the corners.
+* Units of 2/1 stay clear of the narrowest bin, and their length gives the copies output resistance
+* at currents below 1 uA.
+* 1.15 pF puts the threshold, 2 I_B/15 over C, above the slow slopes of a settling output: the
+* model bench's detector run fits 0.13 V/us at 0.1 mA and tt.
 XQCD GD VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XQGD GD GD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.6 pd=4.58 ps=4.6
 XQFPA DD GD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.6 pd=2.29 ps=4.6
@@ -72,6 +76,7 @@ XQKNC DD VBN GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=1.2 pd=4.29 ps=8
 XQKND DD VBN GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=1.2 pd=4.29 ps=8.6
 XQKNE DD VBN GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=1.2 pd=4.29 ps=8.6
 XQKNF DD VBN GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=1.2 pd=4.29 ps=8.6
+* short, to keep DD small: the mirror conducts only once the excess current has charged DD
 XQDN DD DD GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
 * drawn as eight fingers of QDN's size
 XQFN VG DD GND GND sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.305 pd=10.32 ps=11.61
@@ -81,6 +86,8 @@ XQFN VG DD GND GND sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.305 pd=10.32 p
 * has the larger capacitor and a gain of twelve because the unload edge starts at full bias.
 * WGB and WKP hang on VBU, not VBP. On VBP the loop through the tail and the pass gate made every
 * point of a DC sweep fail Newton's method, and source stepping alone left the output unsettled.
+* 1.8 pF puts the threshold, I_B/15 over C, above the output's recovery after a load edge: the
+* model bench's detector run fits 0.56 V/us at 10 mA and tt.
 XWCU GU VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XWNB VBU VBN GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.2 pd=8.58 ps=8.6
 XWPB VBU VBU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.6 pd=4.58 ps=4.6
@@ -92,6 +99,7 @@ XWKPA DU VBU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.6 pd=2.29 ps=4
 XWKPB DU VBU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.6 pd=2.29 ps=4.6
 XWKPC DU VBU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.6 pd=2.29 ps=4.6
 XWKPD DU VBU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.6 pd=2.29 ps=4.6
+* short for a small DU, as QDN is for DD
 XWDP DU DU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.6 pd=4.58 ps=4.6
 * drawn as six fingers of WDP's size
 XWFQ VG DU VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=1.74 as=3.58 pd=13.74 ps=27.58

@@ -195,8 +195,6 @@ module bombo_rail #(
     return limit * $tanh(gm * error / limit);
   endfunction
 
-
-
   // one fixed step of the two nodes
   always #(STEP_NS) begin
     real dt;
@@ -229,7 +227,7 @@ module bombo_rail #(
       vsd = vin - vout;
       ipass = pass_current(vsg, vsd);
 
-      // target at FB: reference and offset, less the load term, plus the line term
+      // target at FB: reference and offset, with the load and line terms
       target = vref + offset + divider_ratio * (load_slope * ipass + line_slope * (vin - block_supply));
       feedback = divider_ratio * vout;
 

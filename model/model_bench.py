@@ -221,6 +221,7 @@ def line_through(x0, y0, x1, y1):
 
 def block_runs(run_dir, temperature):
     """Run the block decks and return the model's parameters."""
+    # the runs' own stimulus: VREF, the output's load and the amplifier runs' supply in model/runs
     params = {"temperature_c": temperature, "vref": 0.7, "load_capacitance": 100e-12,
               "block_supply": 1.7}
 
@@ -293,6 +294,8 @@ def block_runs(run_dir, temperature):
     rows = [(time, -current) for time, current in read_table(run_dir / "bias_response", (0, 1))]
     before = mean_between(rows, 4.8e-6, 4.95e-6)
     after = mean_between(rows, 19.5e-6, 20e-6)
+    if not 0 < 2 * before < after:
+        raise BenchError(f"the sink limit went from {before:g} to {after:g} A, not past twice its start")
     half = first_time(rows, 5e-6, after / 2)
     params["bias_charge"] = after * (half - 5e-6) / math.log(after / before - 1)
 
