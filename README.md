@@ -111,7 +111,7 @@ You need the tools that the machine image provides: ngspice, Icarus Verilog, Ver
 | `make datasheet` | reruns the benches behind the datasheet's curves and draws them into `doc/`, with matplotlib installed from PyPI into `build/venv` |
 | `signoff sim signoff/bombo_rail.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
-CI runs `.ci/run`, which calls `make test`. On 8 cores `make test` took 805 s, of which the regulator's configuration took about 10 minutes, most of it in the mismatch runs and the model bench on the extracted blocks, and the model's testbench about 2 minutes.
+CI runs `.ci/run`, which calls `make test`. On 8 cores `make test` took 805 s in `.ci/run` on a clean clone of commit 8329ddb, of which the regulator's configuration took about 10 minutes, most of it in the mismatch runs and the model bench on the extracted blocks, and the model's testbench about 2 minutes.
 
 ## Benches
 

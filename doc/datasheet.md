@@ -79,7 +79,7 @@ Runs:
 
 The specification's limits are ±2% for the output (1.372 to 1.428 V), 1 mV/mA for load regulation, 1.5 mV for the offset sigma, 300 mV for undershoot and overshoot, 5 us for settling, 45 deg of phase margin, 35 dB of rejection at 10 kHz, 25 uA of quiescent current at tt, and 25% for the model's undershoot error. The rejection at 1 MHz misses the 20 dB stretch figure, because the full-load loop gain is near unity there and no output capacitor backs it up.
 
-The quiescent current is the input current at no load with the 1 uA bias included, so it also holds the divider's 10 uA. While EN is low the input draws about 1 uA at tt, nearly all of it the IBIAS current that the shunt returns to ground (regulator run of the model bench). During start-up VOUT dips to about -30 mV for a few microseconds before it rises (startup.png). The cause of the dip was not isolated.
+The quiescent current is the input current at no load with the 1 uA bias included, so it also holds the divider's 10 uA. While EN is low the input draws 1.02 uA at every corner, nearly all of it the IBIAS current that the shunt returns to ground (regulator run of the model bench in SR). During start-up VOUT dips to about -30 mV at tt for a few microseconds before it rises, in the function bench runs of `make datasheet` (startup.png). The cause of the dip was not isolated.
 
 ## Accuracy budget
 
@@ -149,7 +149,7 @@ The parameters come from block runs at the corner through the same extracted net
 
 `make model-test` runs `model/tb_bombo_rail.sv` in Verilator and Icarus Verilog at each corner's parameters. It checks start-up, the load step and back, a line step, 1.5 V at 10 mA and EN low against bounds from the parameters, and fails on any output that is not finite.
 
-The model agrees with the transistors on the nominal design within 13% on undershoot, but it is not a tool for sizing the detectors or Cc. Its load-edge detector does not reach its turn-on charge before the output turns. A detector capacitor of a quarter of its area, or Cc of one unit in place of four, moves the transistor undershoot by 36 to 63 mV and the model's by 10 mV or less (doc/design_notes.md). It overshoots 25 to 37 mV more than the transistors on the unload edge and settles more slowly there. It also holds 1.4 V at 1.5 V and 10 mA, where the transistors give 1.386 to 1.398 V in the model bench's regulator run, because the amplifier's gain falls near its floor and the model's does not.
+The model agrees with the transistors on the nominal design within 13% on undershoot, but it is not a tool for sizing the detectors or Cc. Its load-edge detector does not reach its turn-on charge before the output turns. A detector capacitor of a quarter of its area, or Cc of one unit in place of four, moves the transistor undershoot by 36 to 63 mV and the model's by 10 mV or less (doc/design_notes.md). It overshoots 25 to 37 mV more than the transistors on the unload edge and settles more slowly there. It also holds 1.4 V at 1.5 V and 10 mA, where the transistors give 1.386 to 1.399 V in the model bench's regulator run in SR, because the amplifier's gain falls near its floor and the model's does not.
 
 ## Area
 

@@ -52,16 +52,28 @@ The drawn blocks' areas are the bounding boxes that `signoff run` reports on eac
 
 ## Model pass device fit
 
-The model's pass device first used the EKV forward-less-reverse form with the square law. Fitted to the pass run's gate sweeps at VSD of 0.1, 0.3 and 0.55 V at tt, it missed by up to 48% (at 0.1 V and the highest gate drive), with its threshold pinned at the search's edge. Raising the softplus to a fitted exponent in place of 2, as velocity saturation does, and adding channel-length modulation brings every point from 10 uA to 20 mA within 9%. The exponent comes out near 1.15 at tt.
+The model's pass device first used the EKV forward-less-reverse form with the square law. Fitted by hand to the gate sweeps of the model bench's pass run at VSD of 0.1, 0.3 and 0.55 V at tt, it missed by up to 48% (at 0.1 V and the highest gate drive), with its threshold pinned at the search's edge. Raising the softplus to a fitted exponent in place of 2, as velocity saturation does, and adding channel-length modulation brought every point from 10 uA to 20 mA within 9% in the same hand fit. The sweeps now start at a gate of 0 V, so that the fit also holds the dropout region, and the model bench's log in the sign-off run gives a worst error of 11.7% at tt, 11.3% at ss_cold and 8.8% at ff_hot, with the exponent at 1.33, 1.24 and 1.57.
 
 ## Model undershoot without the delays
 
-The first model had a load-edge detector that conducted as soon as the output fell, and a bias that followed the pass current at once. Its undershoot at tt was 111 mV against 202 mV on the transistors, a 45% error (model bench run by hand on the tt netlist). The detector run shows that the detector's node must charge before its mirror conducts, about 0.23 us at 0.8 V/us and 0.14 us at 1.6 V/us, and the bias run shows the summing diode's node following a gate step as a logistic with a time constant near 0.5 us at the floor. With both in the model, each from its own run, the error is 9.8% at tt, 4.2% at ss_cold and 13.1% at ff_hot (`signoff sim signoff/bombo_rail.toml model --samples 0`).
+The first model had a load-edge detector that conducted as soon as the output fell, and a bias that followed the pass current at once. Its undershoot at tt was 111 mV against 202 mV on the transistors, a 45% error (model bench run by hand on the tt netlist). The detector run shows that the detector's node must charge before its mirror conducts, about 0.23 us at 0.8 V/us and 0.14 us at 1.6 V/us, and the bias run shows the summing diode's node following a gate step as a logistic with a time constant near 0.5 us at the floor. With both in the model, each from its own run, the error is 10.1% at tt, 4.8% at ss_cold and 13.1% at ff_hot in the model bench of the sign-off run (`signoff run signoff/bombo_rail.toml`).
 
 ## What the model does not follow
 
-In the model's step at tt the load-edge detector's node reaches 3.4 of the 3.9 pC that it needs, so the detector never conducts before the output turns. On the transistors it does act. A trial with the detector capacitor at 12 x 12 um moved the transistor undershoot from 202 to 238 mV at tt and left the model's at 222 mV. Cc as one unit in place of four moved the transistors from 202 to 265 mV at tt and from 236 to 285 mV at ff_hot, and the model from 222 to 232 mV and from 267 to 264 mV. So the model agrees on the nominal design within the 25% row, but it is not a tool for judging the detector's or Cc's size. The planted fault cc_one_unit is therefore held by the row model_step_target, on the transistor side of the model bench. (The trials were `signoff sim ... model --corner tt` and `--corner ff_hot` in a scratch copy.)
+In a trace of the model's step at tt, run by hand on that corner's parameters, the load-edge detector's node reaches 3.4 of the 3.9 pC that it needs, so the detector never conducts before the output turns. On the transistors it does act. A trial with the detector capacitor at 12 x 12 um moved the transistor undershoot from 202 to 238 mV at tt and left the model's at 222 mV. Cc as one unit in place of four moved the transistors from 202 to 265 mV at tt and from 236 to 285 mV at ff_hot, and the model from 222 to 232 mV and from 267 to 264 mV. So the model agrees on the nominal design within the 25% row, but it is not a tool for judging the detector's or Cc's size. The planted fault cc_one_unit is therefore held by the row model_step_target, on the transistor side of the model bench. (The trials were `signoff sim ... model --corner tt` and `--corner ff_hot` in a scratch copy.)
 
 ## Line step at no load
 
 benches/line.sp moves VIN between 1.7 and 1.95 V in 1 us. At 0.1 mA the output moves by 173 to 195 mV at the three corners and at 10 mA by 18 to 33 mV (`signoff sim ... line --at load=...`). At no load the pass gate must follow VIN through Cc, which takes Cc times 0.25 V/us, about 2 uA, while the amplifier has 1.6 uA at its floor, so the gate lags VIN by about 15 mV and the pass current changes by a third. The row line_step_target holds it at the 250 mV load-step target. A faster line edge at no load will move the output further.
+
+## Model state at time zero
+
+The model first copied VIN into the gate in its own initial block. A testbench that set VIN in another initial block could run first, and the model then started from a gate at 0 V, so the disabled output sat at 0.3 to 0.7 V in the testbench's first trials. The model now takes the gate and the last input from VIN on its first step.
+
+## Model quiescent current
+
+The model's iq first held only the input current less the pass current, 7.9 uA at tt, which can't be set against the quiescent row's 19.5 uA, because the divider's current and the sense drain's draw on VOUT flow through the pass device. The sense drain's draw is now a load on the model's output node, from the regulator run, and iq is the input current less the load current. It reads 19.54 uA at no load and 1.8 V in the model testbench at tt, against 19.54 uA of input current in the model bench's regulator run.
+
+## Line-step row refused
+
+The first sign-off run with the line bench ended SIGNOFF FAIL, because the row set the corner's {vdd} while the deck drives VIN from its own PWL source. The row now gives its reason, that the deck moves the input itself from 1.7 to 1.95 V, and the run passes.
