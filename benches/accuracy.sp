@@ -22,6 +22,12 @@ XDUT vin 0 en vref ibias vout fb fb vinp vins gdv bombo_rail_open
 CL vout 0 100p
 ILOAD vout 0 0
 
+* operating point guess
+* Under the sign-off's HSPICE-compatible mode every sweep point starts its operating point afresh.
+* Without a guess each went through gmin stepping, 80 s a run, and a few points in 30 samples
+* came out of it unsettled, 60 mV off their neighbours.
+.nodeset v(vout)=1.4 v(fb)=0.7
+
 * thermometer for kT/q
 BTEMP celsius 0 v=temper
 
@@ -37,7 +43,7 @@ let line = -1
 foreach supply 1.7 1.8 1.95
   alter vin dc = $supply
   alter ven dc = $supply
-  dc iload 0 10m 0.1m
+  dc iload 0 10m 0.25m
 
   * write the datasheet curve
   wrdata load_sweep_$supply v(vout)
@@ -46,7 +52,7 @@ foreach supply 1.7 1.8 1.95
   let vo = v(vout)
   .include regulation.ctl
   let v0 = vo[0]
-  let v10 = vo[100]
+  let v10 = vo[40]
   echo "supply $supply: vout at 0 mA $&v0 at 10 mA $&v10"
 
   * divider current
@@ -57,7 +63,7 @@ foreach supply 1.7 1.8 1.95
 
   * tail headroom at 0 and 10 mA
   let hcs0 = v(vin)[0] - v(xdut.xea.cs)[0]
-  let hcs1 = v(vin)[100] - v(xdut.xea.cs)[100]
+  let hcs1 = v(vin)[40] - v(xdut.xea.cs)[40]
   if hcs0 < hcs
     let hcs = hcs0
   end
@@ -68,7 +74,7 @@ foreach supply 1.7 1.8 1.95
   * folding nodes against 4 kT/q at 0 and 10 mA
   let fourkt = 4 * 1.380649e-23 * (v(celsius)[0] + 273.15) / 1.602177e-19
   foreach fold f1 f2
-    foreach point 0 100
+    foreach point 0 40
       let folded = v(xdut.xea.$fold)[$point] - fourkt
       if folded < sink
         let sink = folded
@@ -76,20 +82,20 @@ foreach supply 1.7 1.8 1.95
     end
   end
 
-  * sense ratio at 0.1, 1 and 10 mA
+  * sense ratio at 0.25, 1 and 10 mA
   let isns = i(vsense)
   let ipass = i(vpass)
   let r01 = 500 * isns[1] / ipass[1]
-  let r1 = 500 * isns[10] / ipass[10]
-  let r10 = 500 * isns[100] / ipass[100]
-  echo "sense_ratio_0m1 = $&r01"
+  let r1 = 500 * isns[4] / ipass[4]
+  let r10 = 500 * isns[40] / ipass[40]
+  echo "sense_ratio_0m25 = $&r01"
   echo "sense_ratio_1m = $&r1"
   echo "sense_ratio_10m = $&r10"
 
   * pass gate against the amplifier's floor at full load and 1.7 V
   * The output cascode needs a VDS of 100 mV. A schematic run with a VDSAT probe gave it at most
   * 81 mV at 10 mA over the three corners.
-  let margin = v(xdut.vg)[100] - v(xdut.xea.f1)[100] - 0.1
+  let margin = v(xdut.vg)[40] - v(xdut.xea.f1)[40] - 0.1
   if $supply = 1.7
     echo "gate_margin_v = $&margin"
   end

@@ -1,6 +1,7 @@
 * bombo-rail loop gain, broken at FB
 .include ../cells/bombo_rail.spice
 .param vdd=1.8
+.param cl=100p
 
 * supplies and bench sources
 VIN vin 0 {vdd}
@@ -17,7 +18,7 @@ VLOOP fba fbd dc 0 ac 0
 ILOOP 0 fbd dc 0 ac 0
 
 * load
-CL vout 0 100p
+CL vout 0 {cl}
 ILOAD vout 0 0
 
 .control

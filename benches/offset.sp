@@ -16,6 +16,9 @@ XDUT vin 0 en vref ibias vout bombo_rail
 CL vout 0 100p
 ILOAD vout 0 0
 
+* operating point guess, as in the accuracy deck
+.nodeset v(vout)=1.4 v(xdut.fb)=0.7
+
 .control
 save v(vout) v(vref) v(xdut.fb)
 

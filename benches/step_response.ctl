@@ -14,12 +14,27 @@ else
   meas tran load_final find v(vout) at=$&unload_start
   meas tran unload_high max v(vout) from=$&unload_start to=$&step_end
   meas tran unload_final find v(vout) at=$&step_end
+  meas tran load_high max v(vout) from=$&load_start to=$&unload_start
+  meas tran unload_low min v(vout) from=$&unload_start to=$&step_end
 
   * report undershoot and overshoot in mV
   let undershoot = (load_level - load_low) * 1000
   let overshoot = (unload_high - load_final) * 1000
   echo "undershoot_mv = $&undershoot"
   echo "overshoot_mv = $&overshoot"
+
+  * report how far each edge's recovery passes the level before the edge
+  * A recovery that never passes it reads zero.
+  let rebound_load = (load_high - load_level) * 1000
+  if rebound_load < 0
+    let rebound_load = 0
+  end
+  let rebound_unload = (load_final - unload_low) * 1000
+  if rebound_unload < 0
+    let rebound_unload = 0
+  end
+  echo "rebound_load_mv = $&rebound_load"
+  echo "rebound_unload_mv = $&rebound_unload"
 
   * find the last time outside the 10 mV band in each window
   * A window that never leaves the band gives a negative time, so it is clamped to zero.

@@ -5,15 +5,17 @@ import sys
 
 from deckcheck import compare, figures, report, run_deck
 
-FIGURES = ("undershoot_mv", "overshoot_mv", "settle_load_us", "settle_unload_us")
+FIGURES = ("undershoot_mv", "overshoot_mv", "settle_load_us", "settle_unload_us", "rebound_load_mv", "rebound_unload_mv")
 TOLERANCE = {"mv": 1.0, "us": 0.03}
 
 # expected figures, or None where the measurement must refuse the input
 EXPECTED = {
-    "step_dip_first": (200, 160, 3.889, 4.8),
-    "step_dip_second": (200, 160, 4.895, 5.8),
-    "step_decoys": (60, 50, 1.6, 5.5),
-    "step_unsettled": (100, 40, 18.5, 20.5),
+    "step_dip_first": (200, 160, 3.889, 4.8, 0, 0),
+    "step_dip_second": (200, 160, 4.895, 5.8, 0, 0),
+    "step_decoys": (60, 50, 1.6, 5.5, 20, 295),
+    "step_unsettled": (100, 40, 18.5, 20.5, 0, 0),
+    "step_rebound_first": (150, 110, 4.25, 4.0, 60, 40),
+    "step_rebound_second": (150, 110, 4.357, 4.25, 60, 40),
     "step_truncated": None,
     "step_misnamed": None,
 }

@@ -14,7 +14,7 @@ let loadreg = 0
 let line = -1
 foreach supply 1.7 1.8 1.95
   alter vin dc = $supply
-  dc iload 0 10m 0.1m
+  dc iload 0 10m 0.25m
   let vo = v(vout)
   .include ../../benches/regulation.ctl
 end

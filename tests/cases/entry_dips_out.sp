@@ -1,0 +1,17 @@
+* window entry check: an early entry, a dip out of the window and a second entry
+
+* known output waveform, the enable edge at 20 us
+VOUT vout 0 pwl(0 0 20u 0 40u 1.38 42u 1.30 50u 1.40 80u 1.40)
+RLOAD vout 0 1meg
+
+.tran 10n 80u 0 10n
+
+.control
+set num_threads=1
+run
+
+* find the first entry
+let en_start = 20u
+.include ../../benches/window_entry.ctl
+.endc
+.end
