@@ -53,7 +53,7 @@ model-params:
 	    grep -v '^#' build/signoff/model_$$corner/spec/model/$$corner/model_params.txt; } > model/params/$$corner.txt || exit 1; \
 	done
 
-# the model's bench, in Verilator and in Icarus Verilog at each corner's parameters, one run at a time
+# the model's bench, in Verilator and in Icarus Verilog at each corner's parameters, all six at once
 MODEL_BUILD := build/model
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_SOURCES := model/bombo_rail.sv model/tb_bombo_rail.sv
@@ -68,19 +68,25 @@ model-test:
 	@iverilog -g2012 -Wall -o $(MODEL_BUILD)/tb_bombo_rail.vvp $(MODEL_SOURCES) > $(MODEL_BUILD)/iverilog_build.log 2>&1 \
 	  && [ ! -s $(MODEL_BUILD)/iverilog_build.log ] \
 	  || { cat $(MODEL_BUILD)/iverilog_build.log; echo "== model-test: Icarus Verilog build failed or warned"; exit 1; }
-	@status=0; summary=""; \
-	for corner in $(MODEL_CORNERS); do \
+	@echo "== model-test: six runs at once, each writing its own log"
+	@for corner in $(MODEL_CORNERS); do \
 	  for simulator in verilator icarus; do \
 	    log=$(MODEL_BUILD)/$${simulator}_$$corner.log; \
 	    if [ $$simulator = verilator ]; then run="$(MODEL_BUILD)/obj_dir/Vtb_bombo_rail"; \
 	    else run="vvp -n $(MODEL_BUILD)/tb_bombo_rail.vvp"; fi; \
-	    echo "== model-test: $$simulator at $$corner"; \
-	    start=$$(date +%s); \
-	    $$run +model_params=model/params/$$corner.txt 2>&1 | tee $$log; \
-	    code=$${PIPESTATUS[0]}; \
-	    if [ $$code -eq 0 ] && grep -q '^tb_bombo_rail PASS' $$log && ! grep -q '^tb_bombo_rail FAIL' $$log; then \
+	    ( start=$$(date +%s); $$run +model_params=model/params/$$corner.txt > $$log 2>&1; \
+	      echo "$$? $$(( $$(date +%s) - start ))" > $$log.done ) & \
+	  done; \
+	done; wait
+	@status=0; summary=""; \
+	for corner in $(MODEL_CORNERS); do \
+	  for simulator in verilator icarus; do \
+	    log=$(MODEL_BUILD)/$${simulator}_$$corner.log; \
+	    echo "== model-test: $$simulator at $$corner"; cat $$log; \
+	    read code seconds < $$log.done || { code=1; seconds=0; }; \
+	    if [ "$$code" -eq 0 ] && grep -q '^tb_bombo_rail PASS' $$log && ! grep -q '^tb_bombo_rail FAIL' $$log; then \
 	      result="pass"; else result="FAIL (exit $$code)"; status=1; fi; \
-	    line="$$simulator at $$corner: $$result in $$(( $$(date +%s) - start )) s"; \
+	    line="$$simulator at $$corner: $$result in $$seconds s"; \
 	    echo "== model-test: $$line"; summary="$$summary$$line\n"; \
 	  done; \
 	done; \

@@ -3,6 +3,7 @@
 .include br_sense_mirror.spice
 .include br_pass.spice
 .include br_divider.spice
+.include br_boost.spice
 
 .subckt bombo_rail VIN GND EN VREF IBIAS VOUT
 XCORE VIN GND EN VREF IBIAS VOUT FB FB VIN VIN GND bombo_rail_open
@@ -16,6 +17,7 @@ XEA VIN GND VREF FBA VG VBP VBN VCP VCN br_error_amp
 XSM VIN GND EN IBIAS VG VOUT VBP VBN VCP VCN VINS br_sense_mirror
 XPS VINP VG VOUT EN br_pass
 XDV VOUT FBD GDV br_divider
+XBS VIN GND VREF FBA VBP VBN br_boost
 
 * estimated wire loads
 * These nets run between blocks, and the top level is not drawn, so they stay estimates while

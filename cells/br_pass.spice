@@ -10,8 +10,9 @@ XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 m=500 ad=1.04 as=1.04 p
 * 10 kOhm with Cgs made a pole pair near 15 to 20 MHz that left under 10 dB of gain margin at 10 mA.
 * Its body sits on VIN, so the poly sees the pass gate's own reference
 XRZ VG NZ VIN sky130_fd_pr__res_high_po w=1.41 l=24
-* Cc 7.2 pF in four 30 x 30 um units, bottom plate on VOUT
-XCC NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* Cc 11.6 pF in four 38 x 38 um units, bottom plate on VOUT
+* 7.2 pF left 33 degrees at no load with 470 pF; this and the 2/3 floor give 49 or more.
+XCC NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=38 l=38 m=4
 
 * gate pull-up while disabled
 * minimum size: it only has to hold the gate against leakage

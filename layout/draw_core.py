@@ -209,6 +209,7 @@ def draw_row(blk, row, y0, w, rail, items, devices, junctions, well=False, lvt=F
     """Tap strips and device sections from x = 0, left to right; returns the right end.
 
     items: "tap" for a tap strip, or ("mos", l, w, regions, fingers, bars, tapped) for mos_row.
+    A section of kind "lvt" instead of "mos" gets lvtn as lvt does for the whole row.
     A tap strip ends the row on both sides.
     """
     tap_imp, dev_imp = ("nsdm", "psdm") if well else ("psdm", "nsdm")
@@ -221,7 +222,7 @@ def draw_row(blk, row, y0, w, rail, items, devices, junctions, well=False, lvt=F
             end = x + SD
             x += SD + TAP_GAP
             continue
-        _, l, w_f, regions, fingers, bars, tapped = item
+        kind, l, w_f, regions, fingers, bars, tapped = item
         x_end, taps, junc = mos_row(blk, row, x, y0, w_f, l, regions, fingers, devices, bars, tapped)
         for dev, j in junc.items():
             acc = junctions.setdefault(dev, {"d": [0.0, 0.0], "s": [0.0, 0.0]})
@@ -235,7 +236,7 @@ def draw_row(blk, row, y0, w, rail, items, devices, junctions, well=False, lvt=F
             imp -= db.Region(db.DBox(tx1, y0 - IMPLANT, tx2, y0 + w_f + IMPLANT).to_itype(dbu))
             blk.box(tap_imp, tx1, y0 - IMPLANT, tx2, y0 + w_f + IMPLANT)
         blk.cell.shapes(blk.layout.layer(*LAYERS[dev_imp])).insert(imp)
-        if lvt:
+        if lvt or kind == "lvt":
             blk.box("lvtn", x - LVT, y0 - LVT, x_end + LVT, y0 + w_f + LVT)
         x = x_end + STACK_GAP
     if well:
@@ -478,108 +479,167 @@ def br_divider():
 
 
 def br_sense_mirror():
-    """Sense mirror: VBN sinks in two rows, a row of small NMOS, the VIN well row, two MIM caps on top."""
+    """Sense mirror: VBN sinks, rows of 4/5 units, small NMOS, two VIN well rows, two MIM caps on top."""
     blk = Block("br_sense_mirror")
     ports = ["VIN", "GND", "EN", "IBIAS", "VG", "VOUT", "VBP", "VBN", "VCP", "VCN", "VINS"]
     junctions = {}
     keepers = ["XQKN" + s for s in "ABCDEF"]
     pullups = ["XWKP" + s for s in "ABCD"]
+    holds = ["XHS" + s for s in "ABCDEFGHIJKL"]
+    cx_fingers = ["XCR" + s for s in "ABCDEFGH"]
+    kx_fingers = ["XKR" + s for s in "ABCDEFGHIJKL"]
     devices = {
         "XMEP": ("ENB", "EN", "VIN"), "XMEN": ("ENB", "EN", "GND"),
         "XMSH": ("IBIAS", "ENB", "GND"), "XMUB": ("VBP", "EN", "VIN"),
         "XMUC": ("VCP", "EN", "VIN"), "XMDC": ("VCN", "ENB", "GND"),
-        "XMDN": ("VBN", "ENB", "GND"), "XMSW": ("IBIAS", "EN", "VBN"),
+        "XMDN": ("VBN", "ENB", "GND"), "XMSW": ("IBIAS", "EN", "FI"),
+        "XMFA": ("FI", "FI", "GND"), "XMFB": ("FI", "FI", "GND"), "XMFC": ("FI", "FI", "GND"),
+        "XMFD": ("FP", "FI", "GND"), "XMFE": ("FP", "FI", "GND"),
+        "XMPF": ("FP", "FP", "VIN"), "XMPG": ("VBN", "FP", "VIN"),
         "XMNS": ("VBN", "VBN", "GND"), "XMSE": ("SNS", "VG", "VINS"),
         "XMDA": ("VX", "VX", "VOUT"), "XMDB": ("VBN", "VX", "SNS"), "XMNX": ("VX", "VBN", "GND"),
         "XMPB": ("VBP", "VBP", "VIN"), "XMNB": ("VBP", "VBN", "GND"),
         "XMPP": ("VCP", "VCP", "VIN"), "XMNP": ("VCP", "VBN", "GND"),
-        "XMPN": ("VCN", "VBP", "VIN"), "XMNN": ("VCN", "VCN", "NS"), "XMNR": ("NS", "VBN", "GND"),
-        "XQGD": ("GD", "GD", "VIN"), "XQFPA": ("DD", "GD", "VIN"), "XQFPB": ("DD", "GD", "VIN"),
-        "XQGS": ("GD", "VBN", "GND"), "XQDN": ("DD", "DD", "GND"), "XQFN": ("VG", "DD", "GND"),
+        "XMPN": ("VCN", "VBP", "VIN"), "XMPO": ("VCN", "VBP", "VIN"),
+        "XMNN": ("VCN", "VCN", "NS"), "XMNR": ("NS", "VBN", "GND"),
+        "XQGD": ("PD", "PD", "VIN"), "XQFPA": ("DD", "PD", "VIN"), "XQFPB": ("DD", "PD", "VIN"),
+        "XQCG": ("PD", "VBG", "GD"), "XQGN": ("GD", "GD", "GND"),
+        "XQRP": ("VBG", "VBU", "VIN"), "XQRB": ("VBG", "VBG", "NR"), "XQRN": ("NR", "NR", "GND"),
+        "XQDN": ("DD", "DD", "GND"), "XQFN": ("VG", "DD", "GND"),
         "XWGU": ("GU", "GU", "GND"), "XWFUA": ("DU", "GU", "GND"), "XWFUB": ("DU", "GU", "GND"),
         "XWNB": ("VBU", "VBN", "GND"), "XWPB": ("VBU", "VBU", "VIN"),
-        "XWGB": ("GU", "VBU", "VIN"), "XWDP": ("DU", "DU", "VIN"), "XWFQ": ("VG", "DU", "VIN"),
+        "XWGB": ("GU", "VBU", "VIN"), "XWDP": ("DU", "DU", "VIN"), "XWFQ": ("VG", "DU", "WE"),
+        "XCSA": ("CX", "VBN", "GND"), "XKSA": ("KX", "VBN", "GND"), "XKSB": ("KX", "VBN", "GND"),
+        "XMUX": ("CX", "EN", "VIN"), "XMUY": ("KX", "EN", "VIN"),
+        "XCIP": ("CXB", "CX", "VIN"), "XCIN": ("CXB", "CX", "GND"),
+        "XKIP": ("KXB", "KX", "VIN"), "XKIN": ("KXB", "KX", "GND"),
+        "XWEN": ("WE", "CXB", "VIN"), "XHCA": ("VG", "CXB", "HC"),
+        "XOSW": ("VOUT", "KXB", "OS"), "XOSK": ("OS", "FI", "GND"), "XQBK": ("DD", "KXB", "GND"),
     }
     devices |= {name: ("DD", "VBN", "GND") for name in keepers}
     devices |= {name: ("DU", "VBU", "VIN") for name in pullups}
+    devices |= {name: ("HC", "FI", "GND") for name in holds}
+    devices |= {name: ("CX", "VG", "VIN") for name in cx_fingers}
+    devices |= {name: ("KX", "VG", "VIN") for name in kx_fingers}
 
-    # stack the rows from the bottom, each with its tracks
-    ya, wa = 3.0, 20.0
-    add_tracks(blk, "a", ya + FIRST, -TRACK_PITCH, ["VBN", "GND"])
-    top = add_tracks(blk, "a", ya + wa + NEAR, TRACK_PITCH, ["VX", "VBP"])
-    wb = 20.0
-    yb = top + 2 * TRACK_PITCH - FIRST
-    add_tracks(blk, "b", yb + FIRST, -TRACK_PITCH, ["VBN", "GND"])
-    top = add_tracks(blk, "b", yb + wb + NEAR, TRACK_PITCH, ["VCP", "NS", "GD", "DD", "VBU"])
-    wc = 2.0
-    low = ["EN", "ENB", "DD", "GU", "VCN", "GND"]
-    yc = top + len(low) * TRACK_PITCH - FIRST
-    add_tracks(blk, "c", yc + FIRST, -TRACK_PITCH, low)
-    top = add_tracks(blk, "c", yc + wc + NEAR, TRACK_PITCH, ["IBIAS", "VBN", "VG", "DU", "NS"])
-    wd = 10.0
-    low = ["EN", "VCP", "VBP", "VX", "VG", "GD", "DU", "VBU"]
-    yd = top + len(low) * TRACK_PITCH - FIRST
-    add_tracks(blk, "d", yd + FIRST, -TRACK_PITCH, low)
-    top = add_tracks(blk, "d", yd + wd + NEAR, TRACK_PITCH,
-                     ["VIN", "ENB", "VCN", "VBN", "SNS", "VINS", "DD", "VOUT", "GU"])
+    # stack the rows from the bottom, each with its tracks below and above
+    # row, tallest section, tracks below, tracks above, gate bar on top
+    # A row with a gate bar on top keeps its upper tracks clear of the bar's contacts.
+    # Both bar contacts of a section share one x, so its bottom gate must take a lower track
+    # and its top gate an upper one.
+    stack = [
+        ("a", 20.0, ["VBN", "GND"], ["VX"], False),
+        ("b", 20.0, ["VBN", "GND"], ["VBP", "VCP", "NS"], False),
+        ("c", 4.0, ["FI", "GND"], ["HC"], False),
+        ("d", 4.0, ["FI", "GND"], ["FP", "OS"], False),
+        ("e", 4.0, ["FI", "GND"], ["OS"], False),
+        ("f", 4.0, ["FI", "GND"], ["OS"], False),
+        ("g", 4.0, ["VBN", "GND"], ["VBU", "DD", "KX", "CX"], False),
+        ("h", 2.5, ["GND", "FI", "HC", "OS", "NS", "VBN", "IBIAS", "VCN", "NR", "GD", "VOUT", "ENB", "KX"],
+         ["EN", "CXB", "KXB", "PD", "VBG", "DU", "GU", "VG", "CX", "DD"], True),
+        ("i", 2.0, ["EN", "ENB", "CXB", "KXB", "PD", "VBG", "DU", "GU", "VG", "KX", "DD"],
+         ["VIN", "VBP", "VCP", "VBU", "FP", "VBN", "CX"], True),
+        ("j", 10.0, ["VBP", "VX", "VG", "CX", "KX", "VCN", "VBN", "DU", "CXB"],
+         ["VIN", "WE", "SNS", "VINS", "VOUT"], False),
+    ]
+    y_row = {}
+    top = None
+    for row, w, low, high, bar_on_top in stack:
+        y0 = 3.0 if top is None else top + len(low) * TRACK_PITCH - FIRST
+        add_tracks(blk, row, y0 + FIRST, -TRACK_PITCH, low)
+        top = add_tracks(blk, row, y0 + w + (-FIRST if bar_on_top else NEAR), TRACK_PITCH, high)
+        y_row[row] = (y0, w)
     top = add_tracks(blk, "cap", top + TRACK_PITCH, TRACK_PITCH, ["GD", "GU"])
 
-    # draw the VBN sinks, the small NMOS and the VIN well row
+    # draw the VBN sinks, the unit rows, the small NMOS and the two VIN well rows
     # MNS and MNX are interdigitated between dummies because MNX must copy MNS exactly.
-    # The detector units are identical fingers side by side, so their ratios hold at the corners.
+    # Every ratio is made of identical unit fingers side by side, so it holds at the corners:
+    # the FI units in rows c to f, the VBN units in row g, the 2/1 string and VBU units, the pass fingers.
     rows = {
-        "a": (ya, wa, "GND", False, [
-            matched(5.0, 15.0, "GND", ("XMNS",) * 2, ("XMNX",) * 2, "VBN", "VX", {"VBN": "bottom"}),
-            ("mos", 5.0, 20.0, ["GND", "VBP", "GND", "VBP", "GND"], ["XMNB"] * 4, {"VBN": "bottom"}, (2,))]),
-        "b": (yb, wb, "GND", False, [
+        "a": ("GND", False, [
+            matched(5.0, 15.0, "GND", ("XMNS",) * 2, ("XMNX",) * 2, "VBN", "VX", {"VBN": "bottom"})]),
+        "b": ("GND", False, [
+            ("mos", 5.0, 20.0, ["GND", "VBP", "GND", "VBP", "GND"], ["XMNB"] * 4, {"VBN": "bottom"}, (2,)),
             ("mos", 5.0, 20.0, ["GND", "VCP", "GND"], ["XMNP"] * 2, {"VBN": "bottom"}, ()),
             "tap",
-            ("mos", 5.0, 11.0, ["GND", "NS", "GND"], ["XMNR"] * 2, {"VBN": "bottom"}, ()),
-            "tap",
-            ("mos", 5.0, 4.0, ["GD", "GND", "DD", "GND", "DD", "GND", "DD", "GND", "VBU"],
-             ["XQGS"] + keepers + ["XWNB"], {"VBN": "bottom"}, (1, 3, 5, 7))]),
-        "c": (yc, wc, "GND", False, [
+            ("mos", 5.0, 16.0, ["NS", "GND", "NS", "GND"], ["XMNR"] * 3, {"VBN": "bottom"}, ())]),
+        "c": ("GND", False, [
+            ("mos", 5.0, 4.0, ["GND", "HC"] * 6 + ["GND"], holds, {"FI": "bottom"}, (4, 8))]),
+        "d": ("GND", False, [
+            ("mos", 5.0, 4.0, ["FI", "GND", "FI", "GND", "FP", "GND"] + ["OS", "GND"] * 3 + ["OS"],
+             ["XMFA", "XMFB", "XMFC", "XMFD", "XMFE"] + ["XOSK"] * 7, {"FI": "bottom"}, (3, 9))]),
+        "e": ("GND", False, [
+            ("mos", 5.0, 4.0, ["GND", "OS"] * 6 + ["GND"], ["XOSK"] * 12, {"FI": "bottom"}, (4, 8))]),
+        "f": ("GND", False, [
+            ("mos", 5.0, 4.0, ["OS", "GND"] * 6, ["XOSK"] * 11, {"FI": "bottom"}, (3, 7))]),
+        "g": ("GND", False, [
+            ("mos", 5.0, 4.0, ["VBU", "GND", "DD", "GND", "DD", "GND", "DD", "GND", "KX", "GND", "CX"],
+             ["XWNB"] + keepers + ["XKSA", "XKSB", "XCSA"], {"VBN": "bottom"}, (1, 3, 5, 7, 9))]),
+        "h": ("GND", False, [
             ("mos", 0.15, 0.5, ["ENB", "GND"], ["XMEN"], {"EN": "bottom"}, ()),
-            ("mos", 0.15, 2.0, ["IBIAS", "GND"], ["XMSH"], {"ENB": "bottom"}, ()),
+            ("mos", 0.15, 2.0, ["GND", "IBIAS", "FI"], ["XMSH", "XMSW"], {"ENB": "bottom", "EN": "top"}, ()),
             ("mos", 0.15, 1.0, ["VCN", "GND", "VBN"], ["XMDC", "XMDN"], {"ENB": "bottom"}, ()),
-            ("mos", 0.15, 2.0, ["IBIAS", "VBN"], ["XMSW"], {"EN": "bottom"}, ()),
+            ("mos", 0.25, 2.5, ["VCN", "NS"], ["XMNN"], {"VCN": "bottom"}, ()),
             "tap",
             ("mos", 0.5, 1.0, ["DD"] + ["GND", "VG"] * 4 + ["GND"], ["XQDN"] + ["XQFN"] * 8,
              {"DD": "bottom"}, ()),
             ("mos", 1.0, 2.0, ["GU", "GND", "DU", "GND"], ["XWGU", "XWFUA", "XWFUB"], {"GU": "bottom"}, ()),
-            ("mos", 0.25, 1.25, ["VCN", "NS"], ["XMNN"], {"VCN": "bottom"}, ())]),
-        "d": (yd, wd, "VIN", True, [
+            ("mos", 1.0, 2.0, ["PD", "GD", "GND"], ["XQCG", "XQGN"], {"VBG": "top", "GD": "bottom"}, ()),
+            ("mos", 1.0, 2.0, ["VBG", "NR", "GND"], ["XQRB", "XQRN"], {"VBG": "top", "NR": "bottom"}, ()),
+            "tap",
+            ("mos", 2.0, 0.42, ["CXB", "GND", "KXB"], ["XCIN", "XKIN"], {"CX": "top", "KX": "bottom"}, ()),
+            ("mos", 0.15, 1.0, ["VG", "HC"], ["XHCA"], {"CXB": "bottom"}, ()),
+            ("mos", 0.15, 2.0, ["VOUT", "OS"], ["XOSW"], {"KXB": "bottom"}, ()),
+            ("mos", 0.15, 0.42, ["DD", "GND"], ["XQBK"], {"KXB": "bottom"}, ())]),
+        "i": ("VIN", True, [
             ("mos", 0.15, 1.0, ["ENB", "VIN", "VBP"], ["XMEP", "XMUB"], {"EN": "bottom"}, ()),
-            ("mos", 0.15, 1.0, ["VIN", "VCP"], ["XMUC"], {"EN": "bottom"}, ()),
+            ("mos", 0.15, 1.0, ["VCP", "VIN", "CX"], ["XMUC", "XMUX"], {"EN": "bottom"}, ()),
+            ("mos", 0.15, 1.0, ["VIN", "KX"], ["XMUY"], {"EN": "bottom"}, ()),
             ("mos", 1.0, 0.5, ["VCP", "VIN"], ["XMPP"], {"VCP": "bottom"}, ()),
-            ("mos", 1.0, 10.0, ["VIN", "VBP", "VIN", "VBP", "VIN", "VCN"], ["XMPB"] * 4 + ["XMPN"],
+            ("mos", 1.0, 0.42, ["CXB", "VIN", "KXB"], ["XCIP", "XKIP"], {"CX": "top", "KX": "bottom"}, ()),
+            "tap",
+            ("lvt", 1.0, 2.0, ["PD", "VIN", "DD", "VIN"], ["XQGD", "XQFPA", "XQFPB"], {"PD": "bottom"}, (1,)),
+            ("mos", 1.0, 2.0, ["VBU", "VIN", "DU", "VIN", "DU", "VIN", "GU"], ["XWPB"] + pullups + ["XWGB"],
+             {"VBU": "bottom"}, (1, 3, 5)),
+            ("mos", 1.0, 2.0, ["VIN", "VBG"], ["XQRP"], {"VBU": "bottom"}, ()),
+            ("mos", 1.0, 2.0, ["FP", "VIN", "VBN"], ["XMPF", "XMPG"], {"FP": "bottom"}, (1,)),
+            "tap",
+            ("mos", 0.5, 2.0, ["DU", "VIN"], ["XWDP"], {"DU": "bottom"}, ())]),
+        "j": ("VIN", True, [
+            ("mos", 1.0, 10.0, ["VIN", "VBP", "VIN", "VBP", "VIN", "VCN", "VIN"], ["XMPB"] * 4 + ["XMPN", "XMPO"],
              {"VBP": "bottom"}, (2, 4)),
             "tap",
             ("mos", 0.5, 10.0, ["VOUT", "VX"], ["XMDA"], {"VX": "bottom"}, ()),
             ("mos", 0.5, 10.0, ["SNS", "VBN"], ["XMDB"], {"VX": "bottom"}, ()),
             ("mos", 0.35, 3.6, ["VINS", "SNS"], ["XMSE"], {"VG": "bottom"}, ()),
             "tap",
-            ("mos", 1.0, 2.0, ["GD", "VIN", "DD", "VIN"], ["XQGD", "XQFPA", "XQFPB"], {"GD": "bottom"}, (1,)),
-            ("mos", 1.0, 2.0, ["VBU", "VIN", "DU", "VIN", "DU", "VIN", "GU"], ["XWPB"] + pullups + ["XWGB"],
-             {"VBU": "bottom"}, (1, 3, 5)),
-            ("mos", 0.5, 2.0, ["DU"] + ["VIN", "VG"] * 3 + ["VIN"], ["XWDP"] + ["XWFQ"] * 6,
-             {"DU": "bottom"}, (1, 3, 5))]),
+            ("mos", 0.35, 3.6, ["VIN", "CX"] * 4 + ["VIN", "KX"] * 6 + ["VIN"], cx_fingers + kx_fingers,
+             {"VG": "bottom"}, (4, 8, 14)),
+            "tap",
+            ("mos", 0.5, 2.0, ["WE", "VG"] * 6 + ["WE"], ["XWFQ"] * 12, {"DU": "bottom"}, ()),
+            ("mos", 0.15, 2.0, ["WE", "VIN"] * 3 + ["WE"], ["XWEN"] * 6, {"CXB": "bottom"}, ())]),
     }
     ends = {}
-    for row, (y0, w, rail, well, items) in rows.items():
+    for row, (rail, well, items) in rows.items():
+        y0, w = y_row[row]
         ends[row] = draw_row(blk, row, y0, w, rail, items, devices, junctions, well=well)
 
-    # join the rows on trunks right of every row
+    # join the rows on trunks right of every row they pass
+    # Nets of the rows under the capacitors only get their trunks right of those shorter rows.
     seen = {}
     for row, net in blk.tracks:
         seen.setdefault(net, set()).add(row)
     crossing = [net for net, rows_of in seen.items() if len(rows_of) > 1]
-    x_right = add_trunks(blk, max(ends.values()) + 1.0, crossing)
+    upper = {"h", "i", "j", "cap"}
+    local = [net for net in crossing if seen[net] <= upper]
+    x_local = add_trunks(blk, max(ends[row] for row in upper - {"cap"}) + 1.0, local)
+    x_right = add_trunks(blk, max(max(ends.values()) + 1.0, x_local + 0.3),
+                         [net for net in crossing if net not in local])
 
     # place both capacitors over one VOUT met3 plate above the tracks
     # Nothing but the plate lies under a capm, which must not straddle any lower layer.
     y_plate = top + 1.5
-    caps = {"GD": (1.0, 24.0), "GU": (27.0, 30.0)}
+    caps = {"GD": (1.0, 24.0), "GU": (27.0, 42.0)}
     for net, (x1, size) in caps.items():
         mim(blk, x1, y_plate + 1.0, size, size)
         pad_x = x1 + size / 2 - 0.5
@@ -591,12 +651,74 @@ def br_sense_mirror():
     blk.box("met3", 0.0, y_plate, plate_x2, plate_y2)
 
     # tie the plate down to the VOUT track between the capacitors
-    vout_y = blk.tracks[("d", "VOUT")][0]
+    vout_y = blk.tracks[("j", "VOUT")][0]
     strap_x = 26.0
     blk.box("met3", strap_x - 0.3, vout_y - 0.3, strap_x + 0.3, y_plate + 0.5)
     blk.box("via2", strap_x - VIA2 / 2, vout_y - VIA2 / 2, strap_x + VIA2 / 2, vout_y + VIA2 / 2)
 
     finish_tracks(blk, -0.8, max(x_right, plate_x2), ports)
+    label_ports(blk, ports, -0.6)
+    report_junctions(junctions)
+    return blk
+
+
+def br_boost():
+    """Slew boost: NMOS mirror row, lvt pair in its own SS island, VIN well row of 2/1 units."""
+    blk = Block("br_boost")
+    ports = ["VIN", "GND", "REF", "FB", "VBP", "VBN"]
+    junctions = {}
+    tails = ["XBT" + s for s in "ABCD"]
+    keepers = ["XBK" + s for s in "ABCDEFGHI"]
+    copies = ["XBN" + s for s in "BCDE"]
+    outputs = ["XBO" + s for s in "ABC"]
+    devices = {
+        "XBPA": ("DA", "REF", "SS"), "XBPB": ("GND", "FB", "SS"), "XBNA": ("DA", "DA", "GND"),
+        "XBPD": ("BA", "BA", "VIN"), "XBPE": ("BA", "BA", "VIN"),
+    }
+    devices |= {name: ("SS", "VBP", "VIN") for name in tails}
+    devices |= {name: ("BA", "VBP", "VIN") for name in keepers}
+    devices |= {name: ("BA", "DA", "GND") for name in copies}
+    devices |= {name: ("VBN", "BA", "VIN") for name in outputs}
+
+    # stack the rows from the bottom, each with its tracks
+    yn, wn = 3.0, 4.0
+    add_tracks(blk, "n", yn + FIRST, -TRACK_PITCH, ["DA", "GND"])
+    top = add_tracks(blk, "n", yn + wn + NEAR, TRACK_PITCH, ["BA"])
+    wp = 6.5
+    low = ["REF", "DA", "GND"]
+    yp = top + len(low) * TRACK_PITCH - FIRST
+    add_tracks(blk, "p", yp + FIRST, -TRACK_PITCH, low)
+    top = add_tracks(blk, "p", yp + wp - FIRST, TRACK_PITCH, ["FB", "SS"])
+    wl = 2.0
+    low = ["VBP", "BA"]
+    yl = top + len(low) * TRACK_PITCH - FIRST
+    add_tracks(blk, "l", yl + FIRST, -TRACK_PITCH, low)
+    add_tracks(blk, "l", yl + wl + NEAR, TRACK_PITCH, ["SS", "VBN", "VIN"])
+
+    # draw the mirror, the input pair and the VIN units
+    # The tail and keeper units share one diffusion so that their 4 to 9 ratio holds at the corners.
+    rows = {
+        "n": (yn, wn, "GND", False, [
+            ("mos", 5.0, wn, ["DA", "GND", "BA", "GND", "BA", "GND"], ["XBNA"] + copies,
+             {"DA": "bottom"}, ())]),
+        "p": (yp, wp, "SS", True, [
+            matched(2.5, wp, "SS", ("XBPA",) * 2, ("XBPB",) * 2, "DA", "GND", {"REF": "bottom", "FB": "top"})]),
+        "l": (yl, wl, "VIN", True, [
+            ("mos", 1.0, wl, ["VIN", "SS"] * 2 + ["VIN", "BA"] * 5, tails + keepers, {"VBP": "bottom"}, ()),
+            ("mos", 1.0, wl, ["VBN", "VIN", "BA", "VIN", "VBN", "VIN"],
+             ["XBOA", "XBPD", "XBPE", "XBOB", "XBOC"], {"BA": "bottom"}, ())]),
+    }
+    ends = {}
+    for row, (y0, w, rail, well, items) in rows.items():
+        ends[row] = draw_row(blk, row, y0, w, rail, items, devices, junctions, well=well, lvt=row == "p")
+
+    # join the rows on trunks right of every row
+    seen = {}
+    for row, net in blk.tracks:
+        seen.setdefault(net, set()).add(row)
+    crossing = [net for net, rows_of in seen.items() if len(rows_of) > 1]
+    x_right = add_trunks(blk, max(ends.values()) + 1.0, crossing)
+    finish_tracks(blk, -0.8, x_right, ports)
     label_ports(blk, ports, -0.6)
     report_junctions(junctions)
     return blk
@@ -611,6 +733,6 @@ def write(blk):
 
 
 if __name__ == "__main__":
-    for draw in (br_error_amp, br_divider, br_sense_mirror):
+    for draw in (br_error_amp, br_divider, br_sense_mirror, br_boost):
         print(f"drawing {draw.__name__}")
         write(draw())

@@ -208,9 +208,12 @@ def detector_fit(rows, ramps):
         settled.append((slope, current))
         charges.append(current * (half - start))
     intercept, gain = line_through(settled[0][0], settled[0][1], settled[1][0], settled[1][1])
-    if gain <= 0 or intercept >= 0:
+    if gain <= 0:
         raise BenchError(f"detector response does not grow with the slope: {settled}")
-    return gain, -intercept, sum(charges) / len(charges)
+
+    # clamp a line that crosses zero below zero slope, as the ground-referred load-edge detector's
+    # does, to no threshold
+    return gain, max(0.0, -intercept), sum(charges) / len(charges)
 
 
 def line_through(x0, y0, x1, y1):

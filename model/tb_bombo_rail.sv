@@ -4,7 +4,7 @@
 module tb_bombo_rail;
   localparam real STEP_NS = 0.1;            // the model's fixed step, handed to it below
   localparam real EDGE_NS = 1000.0;         // every load and line edge, as in the step bench
-  localparam real SETTLE_NS = 20000.0;      // wait after an edge before a settled reading
+  localparam real SETTLE_NS = 40000.0;      // wait after an edge before a settled reading
   localparam real DRIFT_NS = 5000.0;        // end of the wait, over which the drift is printed
   localparam real EARLY_NS = 5.0;           // start of the load edge, read against the charge drawn
   localparam real DECAY_START_NS = 1000.0;  // after EN falls; the gate has reached VIN by then
@@ -19,7 +19,8 @@ module tb_bombo_rail;
 
   // Settled output: at rest the amplifier has moved the gate until FB equals the target, and the
   // pass current equals the load and divider currents, so a reading differs from the formula only
-  // by what has not settled. SETTLE_NS leaves less than 1 uV at each corner. 5 uV keeps a wide
+  // by what has not settled. SETTLE_NS leaves less than 1 uV at each corner with the 2/3 floor
+  // and 11.6 pF of Cc, where 20 us left up to 165 uV. 5 uV keeps a wide
   // margin over that and stays well below the smallest term that a factor of 2 would move, the
   // line term line_slope * 0.25 V.
   localparam real STATIC_TOLERANCE = 5e-6;

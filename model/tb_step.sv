@@ -12,6 +12,10 @@ module tb_step;
 
   bombo_rail dut (.vin(vin), .iload(iload), .en(en), .vout(vout), .iq(iq));
 
+  // The transistors start from their operating point, the model from off, so the model starts up
+  // first and its step and waveform run PREROLL_NS later. Its start-up takes up to 90 us.
+  localparam real PREROLL_NS = 150000.0;
+
   // load of the transistor step: 0.1 mA, up to 10 mA over 40 to 41 us, down over 61 to 62 us
   function automatic real load_at(input real t_us);
     if (t_us < 40.0) return 0.1e-3;
@@ -33,14 +37,14 @@ module tb_step;
       $fatal(1, "tb_step: can't open %s", path);
   end
 
-  always #0.1 iload = load_at($realtime / 1000.0);
+  always #0.1 iload = load_at(($realtime - PREROLL_NS) / 1000.0);
 
-  // write the output and quiescent current every 10 ns until 83 us
+  // write the output and quiescent current every 10 ns from the step's zero until 83 us
   initial begin
-    #0.05;
+    #(PREROLL_NS + 0.05);
     forever begin
-      $fdisplay(wave, "%.6e %.9e %.6e", $realtime * 1e-9, vout, iq);
-      if ($realtime >= 83000.0) begin
+      $fdisplay(wave, "%.6e %.9e %.6e", ($realtime - PREROLL_NS) * 1e-9, vout, iq);
+      if ($realtime >= PREROLL_NS + 83000.0) begin
         $fclose(wave);
         $finish;
       end
