@@ -302,7 +302,200 @@ and with small ngspice circuits of the kit's devices.
      - The start-up ramp pushes GD above VIN, and QGS takes about 16 us to
        bring it back, so a load edge within that time gets no fast path.
      - Minor
-     - None. The detector is back well before the function bench applies
-       its load, 110 us after EN.
-     - Not covered by a row. The function deck starts its load 110 us after
-       EN.
+     - The load-edge detector is referred to ground (L3 below), so the
+       start-up ramp goes into its NMOS diode and the node is back within
+       about a microsecond.
+     - Row ``startup_step`` (a 0 to 10 mA edge 3 us after the output first
+       enters its 2% window, at most 300 mV), every corner and crossing, both
+       inputs.
+
+Light load, load capacitance and start-up
+-----------------------------------------
+
+The built circuit was run in ordinary use just outside the specification's
+conditions, one bench at a time through ``signoff sim`` on the extracted core.
+Cases F1, F2 and F4 are those runs. The revision that answers them was read by
+a reviewer who had only the specification and the plan (P3 and P4). Rows
+named below are the project's own in ``signoff/regulator.toml``, so the
+crossings configuration runs them too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A step from exactly 0 mA to 10 mA and back, 1 us edges, 100 pF,
+       1.7 V: 341 mV of undershoot at ff_hot and 315 mV at tt, and 8.15 us to
+       settle after the unload edge at ff_hot. The unload detector cut the
+       pass device off and only the divider discharged the output.
+     - Serious
+     - A ground-referred load-edge detector, cut-off detectors with a gate
+       hold and an output sink, and a slew boost (L1 to L4).
+     - Rows ``zero_undershoot``, ``zero_overshoot``, ``zero_settling_load``,
+       ``zero_settling_unload`` and their 250 mV targets, at both inputs.
+   * - F2
+     - Phase margin at no load 46 degrees at 220 pF, 33 at 470 pF and 23 at
+       1 nF (tt). The no-load output pole falls below the floor crossover.
+     - Serious
+     - The floor is two thirds of IBIAS and Cc is 11.6 pF.
+     - Rows ``cl_phase_margin`` and ``cl_gain_margin`` at 10 and 470 pF, the
+       stretch row ``phase_margin_1n``, and rows ``cl_undershoot``,
+       ``cl_overshoot``, ``cl_settling_load``, ``cl_settling_unload``.
+   * - F4
+     - A load edge 3 us after the output enters its window: 281 mV at
+       ff_hot from 0.1 mA and 451 mV from 0 mA. The start-up ramp had pushed
+       the load-edge detector's node above VIN.
+     - Serious
+     - The detector is referred to ground (L1), so its node recovers within
+       about a microsecond.
+     - Row ``startup_step``. Its deck finds the entry from the waveform,
+       tested in ``tests/run_entry_check.py``.
+   * - P3
+     - A VOUT pull-down switched by the unload detector is off by the time
+       the overshoot peaks, so it cannot fix the 8.15 us.
+     - Serious
+     - The sink is switched by the pass current's level (a cut-off detector),
+       and holds while the pass device stays cut off (L2). The unload
+       detector's pull-up is disabled meanwhile. The hold and sink draw
+       3 I_B/15 at rest, counted in the quiescent rows.
+     - Row ``zero_settling_unload``, rows ``quiescent_current`` and
+       ``quiescent_target``. The planted fault ``sink_on_hold_node`` must fail
+       ``zero_settling_unload``.
+   * - P4
+     - No change acted on the undershoot from 0 mA.
+     - Serious
+     - The load-edge detector is a ground-referred string with pfet_01v8_lvt
+       diodes. More pull-down gain (sixteen or thirty-two units) made the
+       output ring on the load edge, so the gain stays at eight (L5).
+     - Rows ``zero_undershoot`` and ``zero_undershoot_target``, and the
+       rebound rows.
+   * - L1
+     - The load-edge detector's diode on VIN sees VIN - VOUT and is pushed
+       above VIN by the start-up ramp.
+     - Serious
+     - QCD drives GD, the middle of a string from a PMOS diode through a
+       common-gate NMOS into an NMOS diode. A replica on VBG holds GD one
+       NMOS VGS above ground.
+     - Rows ``startup_step`` and ``zero_undershoot``.
+   * - L2
+     - After unloading to 0 mA the gate must not run up to VIN, and the
+       overshoot must be discharged while the pass device is off.
+     - Serious
+     - Eight and twelve pass fingers on the pass gate trip against VBN units
+       below about 4 and 6 uA of pass current. KX turns on a 10 uA sink on
+       VOUT and holds the load-edge detector off. CX turns on a 4 uA gate
+       hold and disables the pull-up.
+     - Row ``zero_settling_unload``, and the accuracy rows, which show that
+       neither detector acts at rest.
+   * - L3
+     - Once the loop is slowed for 470 pF, every recovery ends in a linear
+       tail with a time constant near 2.5 us.
+     - Serious
+     - The slew boost br_boost adds up to 0.7 I_B while FB is more than about
+       10 mV above REF.
+     - Rows ``settling_unload`` and ``zero_settling_unload``, and the
+       block's own rows ``boost_on`` and ``boost_off`` in
+       ``signoff/br_boost.toml``.
+   * - L5
+     - Sixteen and thirty-two pull-down units rang the output by up to
+       550 mV on the load edge at 1.95 V, ff_hot. The undershoot figure
+       cannot see it.
+     - Serious
+     - Eight units. The step deck prints the rebound past the level before
+       each edge.
+     - Rows ``rebound_load``, ``rebound_unload``, ``zero_rebound_load`` and
+       ``zero_rebound_unload`` (at most 50 mV).
+   * - L6
+     - One 10/1 source in the VCN leg with a replica 1.1 times too strong
+       latched VCN near VIN in 4 of 30 samples at ff_hot, and the output sat
+       at up to 1.74 V.
+     - Serious
+     - Two 10/1 sources and a replica 1.2 times too strong.
+     - Rows ``output_high`` and ``output_low`` (30 samples, every corner),
+       ``sink_margin``.
+
+Findings on the revision
+------------------------
+
+The plan of the revision above, with its schematic figures, was given with the
+specification to a reviewer who had no part in it, to break it with concrete
+cases. The reviewer worked by hand and with single-device ngspice runs of the
+kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Settling after the unload edge to 0 mA was 5.14 us at ff_hot, 1.7 V,
+       on the plan's own figures. The no-load crossover is near 43 kHz at
+       ff_hot, so the last millivolts take a 3.7 us time constant.
+     - Serious
+     - The boost pair was moved into weak inversion (Q4), and the cut-off
+       detectors' references stay on VBN, which keeps the hold and the sink
+       acting while the bias decays. That gave 4.8 us on the schematic, and
+       5.23 us with the core extracted (SR), so the row stands unmet in
+       ``signoff/pending`` with three recorded attempts.
+     - Row ``zero_settling_unload``.
+   * - Q2
+     - Undershoot from 0 mA and after start-up at 290 and 292 mV, 3% under
+       the limit, and the 250 mV target missed. ff, 105 C with the passives
+       low was not run.
+     - Minor
+     - The lvt diodes of Q3 lowered it to 271 mV on the schematic, but the
+       extracted core gives 320 mV at ff_hot, 1.95 V (SR), so the rows stand
+       unmet in ``signoff/pending`` with three recorded attempts. The
+       crossings configuration runs them at ff, 105 C with the passives low.
+     - Rows ``zero_undershoot``, ``zero_undershoot_target`` and
+       ``startup_step`` in both configurations.
+   * - Q3
+     - The string's pfet_01v8 diode and NMOS diode need more than 1.7 V at
+       the full-load bias at ss, -40 C, so the string carried about 155 nA
+       of 1.38 uA.
+     - Minor
+     - The string's diode and its copies are pfet_01v8_lvt.
+     - Rows ``zero_undershoot`` and ``undershoot`` at ss_cold.
+   * - Q4
+     - The 8/8 um boost pair is in moderate inversion, so it started at
+       FB + 13 to 18 mV and gave less than planned.
+     - Minor
+     - The pair is 26/2.5 um, W/L near 10 at the same area.
+     - Rows ``boost_on`` and ``boost_off`` of the block.
+   * - Q5
+     - The boosted amplifier's push reaches the 2 uA gate hold near 250 mV of
+       overshoot.
+     - Minor
+     - The hold is twelve floor units, 4 uA.
+     - Rows ``cl_overshoot`` and ``cl_settling_unload`` at 10 pF.
+   * - Q6
+     - ss at 105 C and the passives against the transistors were not in the
+       plan's runs.
+     - Minor
+     - None needed in the circuit. ``signoff/crossings.toml`` already runs
+       these corners, and every new row is in ``signoff/regulator.toml``.
+     - Every row of ``signoff/crossings.toml``.
+   * - Q7
+     - The plan gave no gain margin, no offset and no accuracy with mismatch.
+     - Minor
+     - None in the circuit. The rows exist and their figures are in the
+       README.
+     - Rows ``gain_margin``, ``cl_gain_margin``, ``offset_sigma``,
+       ``offset_noload_sigma``, ``output_high``, ``output_low``.
+   * - Q8
+     - With EN low, CX and KX float, so the hold and the sink start from an
+       undefined state.
+     - Minor
+     - CX and KX are pulled to VIN while EN is low, and the hold's and the
+       sink's floor units carry nothing then.
+     - Rows ``off_margin`` and ``startup_time`` (function deck), and
+       ``startup_step``.

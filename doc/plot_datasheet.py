@@ -58,23 +58,32 @@ def corner_supplies():
     return supplies
 
 
-def run_bench(bench, corner, vdd=None):
-    """Run one bench at one corner into its own fresh folder; return the run's folder."""
-    out = RUNS / f"{bench}_{corner}"
+def run_bench(bench, corner, vdd=None, params=()):
+    """Run one bench at one corner into its own fresh folder; return the run's folder.
+
+    params: (name, value) pairs of deck parameters, set before VIN.
+    """
+    tag = "".join(f"_{name}_{value}" for name, value in params)
+    out = RUNS / f"{bench}_{corner}{tag}"
     shutil.rmtree(ROOT / out, ignore_errors=True)
     command = [SIGNOFF, "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(out)]
-    where = corner
+    for name, value in params:
+        command += ["--at", f"{name}={value}"]
+    where = corner + tag
     if vdd is not None:
         command += ["--at", f"vdd={vdd}"]
-        where = f"{corner}_vdd_{vdd}"
-    say(f"running {bench} at {corner}" + (f", VIN {vdd} V" if vdd is not None else ""))
+        where = f"{where}_vdd_{vdd}"
+    say(f"running {bench} at {corner}" + "".join(f", {name} {value}" for name, value in params)
+        + (f", VIN {vdd} V" if vdd is not None else ""))
     start = monotonic()
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise DatasheetError(f"{' '.join(command)}: {error}")
-    if done.returncode != 0:
+    # a missed row exits with 1 but still leaves its figures; anything else is a failure
+    figures_printed = any(line.startswith(f"{bench} {corner}") for line in done.stdout.splitlines())
+    if done.returncode != 0 and not (done.returncode == 1 and figures_printed):
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-10:])
         raise DatasheetError(f"{' '.join(command)} exited with {done.returncode}:\n{tail}")
 
@@ -84,10 +93,11 @@ def run_bench(bench, corner, vdd=None):
             say(f"  {line}")
     say(f"  done in {monotonic() - start:.0f} s")
 
-    folder = ROOT / out / "spec" / bench / where
-    if not folder.is_dir():
-        raise DatasheetError(f"{bench} left no run folder {folder.relative_to(ROOT)}")
-    return folder
+    # signoff writes numbers in its own format (0 as 0.0), so take the one folder it left
+    folders = sorted((ROOT / out / "spec" / bench).glob(f"{where.split('_')[0]}*"))
+    if len(folders) != 1:
+        raise DatasheetError(f"{bench} left {len(folders)} run folders for {where} in {out}")
+    return folders[0]
 
 
 def read_columns(path, count):
@@ -191,12 +201,16 @@ def load_step():
 
 
 def loop_gain(supplies):
-    """Loop gain and phase at no load and full load, typical corner."""
-    folder = run_bench("loop", "tt", supplies["tt"])
+    """Loop gain and phase at no load with 10, 100 and 470 pF, and at full load, typical corner."""
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(6.4, 4.0), sharex=True,
                                                    layout="constrained")
-    for load, label, color in (("0", "0 mA", "tab:blue"), ("10e-3", "10 mA", "tab:red")):
-        frequency, gain, _, phase = read_columns(folder / f"loop_gain_{load}", 4)
+    curves = (("10p", "0", "0 mA, 10 pF", "tab:green"), ("100p", "0", "0 mA, 100 pF", "tab:blue"),
+              ("470p", "0", "0 mA, 470 pF", "tab:purple"), ("100p", "10e-3", "10 mA, 100 pF", "tab:red"))
+    folders = {}
+    for load_cap, load, label, color in curves:
+        if load_cap not in folders:
+            folders[load_cap] = run_bench("loop", "tt", supplies["tt"], (("cl", load_cap),))
+        frequency, gain, _, phase = read_columns(folders[load_cap] / f"loop_gain_{load}", 4)
         gain_axes.semilogx(frequency, gain, color=color, label=label)
         phase_axes.semilogx(frequency, phase, color=color, label=label)
 
@@ -210,8 +224,30 @@ def loop_gain(supplies):
     phase_axes.set_ylim(-360, 20)
     phase_axes.set_yticks(range(-360, 1, 90))
     gain_axes.legend(loc="upper right")
-    gain_axes.set_title(f"Loop gain at tt, VIN {supplies['tt']} V, 100 pF")
+    gain_axes.set_title(f"Loop gain at tt, VIN {supplies['tt']} V")
     finish(figure, "loop_gain.png")
+
+
+def zero_load_step():
+    """The 0 to 10 mA step and back on the transistors, every corner."""
+    figure, (load_axes, unload_axes) = plt.subplots(1, 2, figsize=(6.4, 4.0), sharey=True,
+                                                    layout="constrained")
+    edges = ((load_axes, 39e-6, 45e-6, "Load, 0 to 10 mA at 40 us"),
+             (unload_axes, 60e-6, 68e-6, "Unload, 10 to 0 mA at 61 us"))
+    for corner in CORNERS:
+        folder = run_bench("step", corner, "1.7", (("cl", "100p"), ("low", "0")))
+        times, vout = read_columns(folder / "step_vout", 2)
+        for axes, start, end, _ in edges:
+            times_in, vout_in = window(times, vout, start, end)
+            axes.plot([seconds * 1e6 for seconds in times_in], vout_in, color=COLORS[corner])
+    for axes, start, end, title in edges:
+        axes.set_xlim(start * 1e6, end * 1e6)
+        axes.set_xlabel("Time (us)")
+        axes.set_title(title)
+    load_axes.set_ylabel("VOUT (V)")
+    corner_legend(unload_axes, loc="lower right")
+    figure.suptitle("Load step from no load at VIN 1.7 V, 100 pF", fontsize=9)
+    finish(figure, "zero_load_step.png")
 
 
 def psrr(supplies):
@@ -238,16 +274,16 @@ def startup(supplies):
         folder = run_bench("function", corner)
         times, enable, _, vout = read_columns(folder / "startup", 4)
         times_us = [seconds * 1e6 for seconds in times]
-        axes.plot(*window(times_us, enable, 15, 80), color=COLORS[corner], linestyle="--",
+        axes.plot(*window(times_us, enable, 15, 110), color=COLORS[corner], linestyle="--",
                   linewidth=0.9)
-        axes.plot(*window(times_us, vout, 15, 80), color=COLORS[corner])
+        axes.plot(*window(times_us, vout, 15, 110), color=COLORS[corner])
 
     signals = [Line2D([], [], color="0.4", linestyle="--", label="EN"),
                Line2D([], [], color="0.4", linestyle="-", label="VOUT")]
     labels = [Line2D([], [], color=COLORS[corner], label=f"{corner}, VIN {supplies[corner]} V")
               for corner in CORNERS]
     axes.legend(handles=labels + signals, loc="lower right")
-    axes.set_xlim(15, 80)
+    axes.set_xlim(15, 110)
     axes.set_ylim(-0.05, 2.05)
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Voltage (V)")
@@ -262,12 +298,13 @@ def main():
         output_vs_load()
         load_step()
         loop_gain(supplies)
+        zero_load_step()
         psrr(supplies)
         startup(supplies)
     except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: FAILED: {error}", file=sys.stderr)
         return 1
-    say(f"five curves written in {monotonic() - start:.0f} s")
+    say(f"six curves written in {monotonic() - start:.0f} s")
     return 0
 
 

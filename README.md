@@ -1,10 +1,10 @@
 # bombo-rail
 
-bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 100 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. A sense finger beside the pass device copies its current at 1:500, and that copy adds to the 1 uA bias floor, so the amplifier's tail idles at 1.3 uA at no load and its bias grows about 20 times at full load (load-tracking adaptive bias). Two edge detectors, off at rest, pull the pass gate down or up while the output falls or rises fast, so a 10 mA load edge costs less than 250 mV at every corner.
+bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 10 to 470 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. A sense finger beside the pass device copies its current at 1:500, and that copy adds to a floor of two thirds of IBIAS, so the amplifier's tail idles at 0.9 uA at no load and its bias grows about 30 times at full load (load-tracking adaptive bias). Two edge detectors, off at rest, pull the pass gate down or up while the output falls or rises fast, so a 0.1 to 10 mA load edge costs less than 250 mV at every corner. After an unload edge to no load, cut-off detectors hold the pass gate near its no-load value and switch a 10 uA sink onto the output, and a slew boost raises the amplifier's bias while the output is more than about 20 mV high.
 
-The error amplifier, the sense mirror and the divider are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
+The error amplifier, the sense mirror, the divider and the slew boost are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
 
-For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog model of the regulator with ports vin, iload, en, vout and iq. It follows the output against load, input, enable and time through two nodes, the pass gate and the output, with the amplifier's bias-limited slew and the edge detectors. Its parameters come from block runs at each corner through the extracted netlist, and its undershoot on the 0.1 to 10 mA step lies within 13% of the transistors at every corner. `doc/datasheet.md` gives the electrical characteristics, the accuracy budget, the main curves and the model's use and limits.
+For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog model of the regulator with ports vin, iload, en, vout and iq. It follows the output against load, input, enable and time through two nodes, the pass gate and the output, with the amplifier's bias-limited slew and the edge detectors. Its parameters come from block runs at each corner through the extracted netlist, and its undershoot on the 0.1 to 10 mA step lies within 25% of the transistors at every corner (24.2% at ff_hot). `doc/datasheet.md` gives the electrical characteristics, the accuracy budget, the main curves and the model's use and limits.
 
 ```
  VIN ──────────┬──────────────────────┬─────────────────────┐
@@ -37,9 +37,10 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | Cell | Contents |
 |---|---|
 | br_error_amp | pfet_01v8_lvt input pair in two halves a side, PMOS tail, NMOS folding sinks at 1.5 times the tail, NMOS cascodes, cascoded PMOS mirror load |
-| br_sense_mirror | sense finger with its own source pin (VINS) and its drain held at VOUT, summing diode for the IBIAS floor and the sense current, bias legs for VBP, VCP and VCN (a cascode replica on a sink replica), enable inverter and shunts, and the load-edge and unload-edge detectors with their MIM capacitors |
-| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 7.2 pF cap_mim_m3_1 in series with a 5.6 kOhm res_high_po, gate pull-up while disabled |
+| br_sense_mirror | sense finger with its own source pin (VINS) and its drain held at VOUT, floor mirror (two thirds of IBIAS), summing diode for the floor and the sense current, bias legs for VBP, VCP and VCN (a cascode replica on a sink replica), enable inverter and shunts, the load-edge detector (a ground-referred string) and the unload-edge detector with their MIM capacitors, and the cut-off detectors with the gate hold and the output sink |
+| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 5.6 kOhm res_high_po, gate pull-up while disabled |
 | br_divider | res_high_po divider of eight 16.75 kOhm units 1.41 um wide, interdigitated with end dummies; its ground pin is VSS because ngspice ties every net named GND to node 0 |
+| br_boost | slew boost: a pfet_01v8_lvt pair on FB and REF in its own n-well, a keeper, and a mirror that adds up to 0.7 I_B to the summing node while FB is more than about 10 mV above REF |
 
 `bombo_rail_open` brings out the pass device's supply (VINP), the sense finger's source (VINS) and the divider's ground (GDV) besides the split FB, so that the benches read those currents at sources of their own. `bombo_rail` ties them to VIN, VIN and GND.
 
@@ -47,55 +48,74 @@ The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire c
 
 ## Results
 
-Every figure in the table below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) within `.ci/run` on a clean clone. In it br_error_amp, br_sense_mirror and br_divider are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
+Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR), made before the clean-clone run of `.ci/run` on the same circuit. In it br_error_amp, br_sense_mirror, br_divider and br_boost are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
 | Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4083 V | ss_cold, mean + 3 sigma | SR | met |
-| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3912 V | ff_hot, mean - 3 sigma | SR | met |
+| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3922 V | ff_hot, mean - 3 sigma | SR | met |
 | Divider current | at least 8 uA | 8.70 uA | ff_hot | SR | met |
-| Load regulation | at most 1 mV/mA | 0.057 mV/mA | ff_hot | SR | met |
-| Offset sigma at 10 mA | at most 1.5 mV | 1.116 mV | tt, 30 samples | SR | met |
-| Offset sigma at no load | at most 1.5 mV | 1.127 mV | tt, 30 samples | SR | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 236.3 mV | ff_hot, 1.7 V | SR | met |
-| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 176.4 mV | ff_hot, 1.7 V | SR | met |
-| Settling after the load edge, 10 mV | at most 5 us | 1.19 us | ff_hot, 1.7 V | SR | met |
-| Settling after the unload edge, 10 mV | at most 5 us | 2.33 us | ff_hot, 1.7 V | SR | met |
-| Phase margin, 0 to 10 mA | at least 45 deg | 59.8 deg | tt, 1.95 V | SR | met |
-| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 19.8 dB | ss_cold, 1.95 V | SR | met |
-| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 40.7 dB | ff_hot, 1.7 V | SR | met |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 2.7 dB | ff_hot, 1.7 V | SR | missed |
-| Quiescent current, no load | at most 25 uA (design target 21 uA) | 19.6 uA | tt, 1.95 V | SR | met |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.9 uVrms | ff_hot | SR | met |
+| Load regulation | at most 1 mV/mA | 0.085 mV/mA | ff_hot | SR | met |
+| Offset sigma at 10 mA | at most 1.5 mV | 1.124 mV | tt, 30 samples | SR | met |
+| Offset sigma at no load | at most 1.5 mV | 1.095 mV | tt, 30 samples | SR | met |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 215.8 mV | ff_hot, 1.7 V | SR | met |
+| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 139.2 mV | ff_hot, 1.7 V | SR | met |
+| Settling after the load edge, 10 mV | at most 5 us | 1.43 us | ff_hot, 1.7 V | SR | met |
+| Settling after the unload edge, 10 mV | at most 5 us | 3.33 us | ff_hot, 1.7 V | SR | met |
+| Rebound past the level before an edge, 0.1 mA (design row) | at most 50 mV | 2.2 mV | ss_cold, 1.95 V | SR | met |
+| Phase margin, 0 to 10 mA | at least 45 deg | 74.3 deg | tt, 1.95 V | SR | met |
+| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 20.9 dB | ss_cold, 1.95 V | SR | met |
+| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 37.0 dB | ff_hot, 1.7 V | SR | met |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 1.7 dB | ff_hot, 1.7 V | SR | missed |
+| Quiescent current, no load | at most 25 uA (design target 21 uA) | 20.2 uA | tt, 1.95 V | SR | met |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.3 uVrms | ff_hot | SR | met |
 | Output after start-up and 5 mA | 1.372 to 1.428 V | 1.3998 V | ff_hot | SR | met |
-| Start-up time from EN | at most 100 us | 32.1 us | ff_hot | SR | met |
-| Start-up peak | at most 1.7 V | 1.402 V | tt | SR | met |
-| Model undershoot against the transistors | at most 25% | 13.1% | ff_hot (model 267.1 mV, transistors 236.3 mV) | SR | met |
-| Transistor undershoot in the model bench (design row) | at most 250 mV | 236.3 mV | ff_hot, 1.7 V | SR | met |
-| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 195 mV | ff_hot, 0.1 mA | SR | met |
-| VIN minus the pair's common source | at least 0.15 V | 0.247 V | ss_cold | SR | met |
-| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.132 V | ss_cold | SR | met |
-| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.046 V | ff_hot | SR | met |
+| Start-up time from EN | at most 100 us | 88.5 us | ff_hot | SR | met |
+| Start-up peak | at most 1.7 V | 1.401 V | tt | SR | met |
+| Model undershoot against the transistors | at most 25% | 24.2% | ff_hot (model 268.1 mV, transistors 215.8 mV) | SR | met |
+| Transistor undershoot in the model bench (design row) | at most 250 mV | 215.8 mV | ff_hot, 1.7 V | SR | met |
+| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 186.7 mV | ss_cold, 0.1 mA | SR | met |
+| VIN minus the pair's common source | at least 0.15 V | 0.248 V | ss_cold | SR | met |
+| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.170 V | ss_cold | SR | met |
+| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.008 V | ff_hot | SR | met |
 | Sense ratio at 10 mA | 0.75 to 1.25 | 0.996 | ss_cold | SR | met |
 | Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | SR | met |
 
-The model's undershoot error is 10.1% at tt (222.5 against 202.0 mV) and 4.8% at ss_cold (175.5 against 167.6 mV). The rows from the gain margin down, the no-load offset, the 250 mV step and line targets and the 21 uA quiescent target are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz is a stretch row and gates nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection. The undershoot target has little margin at the crossing ff, 105 C with res low (242.2 mV against 250 mV). Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
+These rows of the project's own hold the regulator at no load, with 10 pF and 470 pF, and right after start-up, at both inputs. The figures before the change come from `signoff sim` runs of the built circuit with the core extracted, one corner at a time.
 
-`signoff run signoff/crossings.toml` holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. With the same three blocks extracted every row is met there. Its worst figures are undershoot 242.2 mV (ff, 105 C, passives low), gain margin 17.5 dB (ss, -40 C, passives high, 1.95 V), phase margin 60.2 deg, supply rejection at 10 kHz 42.3 dB, load regulation 0.061 mV/mA, folding nodes 42 mV above 4 kT/q and start-up in 35.6 us.
+| Row | Limit | Before | Now, worst | Where | Run | Status |
+|---|---|---|---|---|---|---|
+| Undershoot, 0 to 10 mA in 1 us | at most 300 mV (target 250 mV) | 341.0 mV | 319.8 mV | ff_hot, 1.95 V | SR | missed, pending |
+| Overshoot, 10 to 0 mA in 1 us | at most 300 mV (target 250 mV) | 213.3 mV | 175.1 mV | ff_hot, 1.7 V | SR | met |
+| Settling after the 0 to 10 mA edge | at most 5 us | 1.19 us | 1.46 us | ff_hot, 1.7 V | SR | met |
+| Settling after the 10 to 0 mA edge | at most 5 us | 8.15 us | 5.23 us | ff_hot, 1.7 V | SR | missed, pending |
+| Rebound past the level before an edge, 0 mA | at most 50 mV | | 17.9 mV | ss_cold, 1.95 V | SR | met |
+| Phase margin, 0 to 10 mA, 10 pF and 470 pF | at least 45 deg | 33.4 deg at 470 pF | 49.6 deg | tt, 470 pF, 1.95 V | SR | met |
+| Gain margin, the same | at least 10 dB | | 13.7 dB | ss_cold, 470 pF, 1.95 V | SR | met |
+| Phase margin with 1 nF (stretch) | at least 45 deg | 23.1 deg | 36.0 deg | tt, 1.95 V | SR | missed |
+| Undershoot and overshoot, 0.1 to 10 mA, 10 pF and 470 pF | at most 300 mV | | 210.8 mV | ff_hot, 470 pF, 1.7 V | SR | met |
+| Settling after the load edge, 10 pF and 470 pF | at most 5 us | | 1.43 us | ff_hot, 1.7 V | SR | met |
+| Settling after the unload edge, 10 pF and 470 pF | at most 5 us | 6.43 us at 1 nF | 5.65 us | ff_hot, 470 pF, 1.7 V | SR | missed, pending |
+| Undershoot of a 0 to 10 mA edge 3 us after the output enters its window | at most 300 mV | 451 mV | 313.8 mV | ff_hot, 1.7 V | SR | missed, pending |
 
-Two circuit faults and one layout fault are planted as patches that the sign-off applies to a copy. pair_standard_vt (the input pair as pfet_01v8) must fail cs_headroom, cc_one_unit (Cc as one MIM unit in place of four) must fail model_step_target, and divider_tap_wrong_bar must fail the divider's LVS. SR and the divider's sign-off catch all three.
+The rows that miss stay in `signoff/pending` with their best figures and carry three recorded attempts each (`out_of_reach` in `signoff/regulator.toml`, and doc/design_notes.md). The rows from the gain margin down, the no-load offset, the rebound rows, the 250 mV step and line targets and the 21 uA quiescent target are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz and phase margin at 1 nF are stretch rows and gate nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection.
+
+`signoff run signoff/crossings.toml` (CR) holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. There the worst figures are undershoot 215.6 mV from 0.1 mA and 323.2 mV from no load (ss, 105 C, 1.7 V), settling with 470 pF 6.03 us (the same), gain margin 10.1 dB with 470 pF (ss, -40 C, passives high, 1.95 V), supply rejection at 10 kHz 38.6 dB, folding nodes 3 mV above 4 kT/q (ff, -40 C) and start-up in 94.4 us (ss, -40 C, passives high). The rows that miss there are the same four, listed in `signoff/pending`.
+
+Two circuit faults in the main configuration, a third for the load-edge path and one layout fault are planted as patches that the sign-off applies to a copy. pair_standard_vt (the input pair as pfet_01v8) must fail cs_headroom, cc_one_unit (Cc as one MIM unit in place of four) must fail model_step_target, pulldown_thirty_two (the load-edge pull-down drawn with thirty-two fingers in place of eight) must fail rebound_load, and divider_tap_wrong_bar must fail the divider's LVS.
 
 ## Layout
 
-`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the three GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block.
+`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the four GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block.
 
 | Block | Configuration | Area | Block row | Worst |
 |---|---|---|---|---|
 | br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 57.3 dB |
-| br_sense_mirror | `signoff/br_sense_mirror.toml` | 11,872 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.997 |
+| br_sense_mirror | `signoff/br_sense_mirror.toml` | 16,303 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.996 |
 | br_divider | `signoff/br_divider.toml` | 1,813 um2 | ratio error at 3 sigma of 30 samples, within 0.4% | 0.125% |
+| br_boost | `signoff/br_boost.toml` | 1,127 um2 | added bias with FB 40 mV above REF, at least 0.1 uA; and at FB = REF, at most 1 nA | 0.221 uA; 0.010 nA |
 
-Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The pass device, Cc and Rz are estimated at 3,500 to 6,600 um2 (doc/design_notes.md).
+Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The boost's pair is a common-centroid quad in its own n-well on its common source. The sense mirror misses its 15,000 um2 stretch area, mostly for the 30 floor units of the output sink and the larger unload detector capacitor. The pass device, Cc and Rz are estimated at 5,800 to 8,800 um2 (doc/design_notes.md).
 
 ## Running
 
@@ -104,7 +124,7 @@ You need the tools that the machine image provides: ngspice, Icarus Verilog, Ver
 | Command | What it does |
 |---|---|
 | `make test` | runs the measurement tests and `make model-test`, draws the core, prints `signoff/pending`, then `signoff run` whole on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or `ERROR` |
-| `make layout` | draws br_error_amp, br_sense_mirror and br_divider into `build/gds/` |
+| `make layout` | draws br_error_amp, br_sense_mirror, br_divider and br_boost into `build/gds/` |
 | `make sim` | start-up from EN and a 5 mA load at tt (`make sim CORNER=ff_hot` for another corner), printing its figures |
 | `make model-test` | runs the model's testbench in Verilator and in Icarus Verilog with each corner's parameters |
 | `make model-params` | reruns the model bench at each corner and writes `model/params/` |
@@ -119,10 +139,12 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 
 | Bench | Deck | Figures |
 |---|---|---|
-| accuracy | DC sweep of the load from 0 to 10 mA at 1.7, 1.8 and 1.95 V | vout_max_v, vout_min_v, idiv_min_ua, load_mv_per_ma, line_mv, cs_headroom_v, gate_margin_v, sink_margin_v, sense_ratio_0m1, sense_ratio_1m, sense_ratio_10m |
+| accuracy | DC sweep of the load from 0 to 10 mA in 0.25 mA steps at 1.7, 1.8 and 1.95 V | vout_max_v, vout_min_v, idiv_min_ua, load_mv_per_ma, line_mv, cs_headroom_v, gate_margin_v, sink_margin_v, sense_ratio_0m25, sense_ratio_1m, sense_ratio_10m |
 | offset | DC at 0 and 10 mA | vos_mv, vos_noload_mv = V(FB) - V(REF) |
-| step | 0.1 to 10 mA and back, 1 us edges, 20 us at each level | undershoot_mv, overshoot_mv, settle_load_us, settle_unload_us |
-| loop | loop gain broken at FB by double injection, at 0, 10 uA, 100 uA, 1 mA, 3 mA and 10 mA | pm_deg, gm_db and ugf_khz for each load |
+| step | 0.1 to 10 mA and back, 1 us edges, 20 us at each level; parameters low (the low level) and cl (the load capacitance) | undershoot_mv, overshoot_mv, settle_load_us, settle_unload_us, rebound_load_mv, rebound_unload_mv |
+| loop | loop gain broken at FB by double injection, at 0, 10 uA, 100 uA, 1 mA, 3 mA and 10 mA; parameter cl | pm_deg, gm_db and ugf_khz for each load |
+| startup_step | EN raised at no load; a second run starts a 0 to 10 mA edge 3 us after the first run's output entered its 2% window | entry_us, delay_us, undershoot_mv |
+| boost_dc | br_boost alone, FB swept about REF (its own configuration) | boost_on_ua, boost_off_na |
 | psrr | AC on VIN at 10 mA | psrr_10k_db, psrr_1m_db |
 | iq | transient, enabled, no load | iq_ua, the current of the VIN source alone |
 | noise | .noise at 10 mA, 10 Hz to 100 kHz | vn_uvrms |
@@ -130,11 +152,11 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 | line | the input from 1.7 to 1.95 V and back in 1 us edges, at 0.1 and 10 mA | line_step_mv |
 | model | command bench `model/model_bench.py`: block runs write the model's parameters, then the transistors and the model take the 0.1 to 10 mA step at 1.7 V | model_undershoot_mv, transistor_undershoot_mv, undershoot_error_pct, model_overshoot_mv, transistor_overshoot_mv |
 
-Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
+Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The rebound is how far the output passes its level before the load edge while loaded, or falls below its loaded level after the unload edge, so ringing shows. The accuracy and offset decks give the operating point a guess (VOUT 1.4 V, FB 0.7 V), because under the sign-off's HSPICE-compatible mode every sweep point is solved afresh and without it each went through gmin stepping. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
 
 ## Documents
 
 - `doc/datasheet.md` is the datasheet, with its curves drawn by `doc/plot_datasheet.py`.
 - `doc/design_review.rst` lists the cases that broke the plan, with their fixes and the rows that cover them.
 - `doc/design_notes.md` lists the design failures met while building, with their causes and fixes, and the area estimate of br_pass.
-- `doc/br_error_amp.png`, `doc/br_sense_mirror.png` and `doc/br_divider.png` are pictures of the drawn blocks, generated by `layout/picture.py`.
+- `doc/br_error_amp.png`, `doc/br_sense_mirror.png`, `doc/br_divider.png` and `doc/br_boost.png` are pictures of the drawn blocks, generated by `layout/picture.py`.

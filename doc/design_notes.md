@@ -48,7 +48,7 @@ The first circuit's noise deck also printed the divider's and Rz's share of the 
 
 ## Area
 
-The drawn blocks' areas are the bounding boxes that `signoff run` reports on each block's own configuration: br_error_amp 9,215 um2, br_sense_mirror 11,872 um2 (about 1,500 um2 of it the two detector capacitors), br_divider 1,813 um2, so 22,900 um2 for the drawn core. br_pass is not drawn. As an estimate, its 500 fingers of 3.6/0.35 um at about 0.7 um pitch in rows 5.5 um tall take about 1,900 um2, or about 3,000 um2 with taps and a guard ring. Cc is 3,600 um2 of MIM and Rz about 60 um2. With Cc placed over the pass device the block is near 3,500 um2, and side by side near 6,600 um2.
+The drawn blocks' areas are the bounding boxes that `signoff run` reports on each block's own configuration: br_error_amp 9,215 um2, br_sense_mirror 11,872 um2 (about 1,500 um2 of it the two detector capacitors), br_divider 1,813 um2, so 22,900 um2 for the drawn core. br_pass is not drawn. As an estimate, its 500 fingers of 3.6/0.35 um at about 0.7 um pitch in rows 5.5 um tall take about 1,900 um2, or about 3,000 um2 with taps and a guard ring. Cc is now 5,780 um2 of MIM (four 38 x 38 um units) and Rz about 60 um2. With Cc placed over the pass device the block is near 5,800 um2, and side by side near 8,800 um2. The sense mirror is 16,303 um2 and the slew boost 1,127 um2 as drawn for this revision (their own sign-off runs).
 
 ## Model pass device fit
 
@@ -77,3 +77,54 @@ The model's iq first held only the input current less the pass current, 7.9 uA a
 ## Line-step row refused
 
 The first sign-off run with the line bench ended SIGNOFF FAIL, because the row set the corner's {vdd} while the deck drives VIN from its own PWL source. The row now gives its reason, that the deck moves the input itself from 1.7 to 1.95 V, and the run passes.
+
+## Settling after an unload edge to no load
+
+Unloading from 10 mA to 0 mA took 8.15 us to settle at ff_hot and 1.7 V in the circuit before this revision. The unload detector drove the pass gate to VSG = 0.31 V, and the output then discharged on the divider's 10 uA alone, dipped 107 mV low while the gate came back on the floor current, and settled slowly. Once the loop was slowed for 470 pF (see the next entry), every recovery also ended in a linear tail with a no-load time constant near 2.5 us, so whatever error the fast paths leave costs about 2.5 us per factor of e. These attempts were made, each in `signoff sim signoff/bombo_rail.toml step --at low=0 --schematic` at the three corners:
+
+1. The pull-up drew its current through four, then sixteen, pass-finger replicas, so that it faded as the pass current fell. The overshoot from 0 mA rose to 265 to 290 mV at ff_hot and settling stayed at 8 to 9.5 us, because the output could then only discharge through the divider.
+2. A PMOS clamp from the gate at a pass-finger replica of the no-load gate voltage, with its current mirrored onto VOUT. The clamp's onset is exponential, so the gate stopped 150 mV above its no-load value before the clamp took the amplifier's current, and the output dipped 72 mV when it returned.
+3. A sink on VOUT set by the deficit of a replica's current below I_B/15. Its nanoampere mirrors took about 3 us to turn on and gave at most 7 uA, and settling stayed near 8 us.
+4. Cut-off detectors with a gate hold and an output sink (the circuit now built). With the old 7.2 pF and the 1 uA floor they settled in 2.4 to 4.3 us, but in 5.4 to 6.2 us once Cc and the floor were changed for 470 pF.
+5. The slew boost added to (4). It raises the bias while FB is more than about 10 mV above REF, which shortens the linear tail. Settling from 0 mA is 4.8 us at worst on the schematic (ff_hot, 1.7 V).
+
+The cut-off detectors' references first sat on a floor-only copy of the summing diode, so that the boost could not move their trip currents. Settling from 0 mA then grew to 7 us with 26 to 71 mV dips, because on VBN the trip currents stay high while the bias decays after the unload edge, which makes the hold and the sink act at the right moment. They are back on VBN. The boost raises them too while the output is high, which only makes the hold and the sink act sooner.
+
+## Load capacitance of 470 pF
+
+At 470 pF and no load the output pole, the pass device's gm at the divider current over C_L, is near 100 kHz, and the loop had 33 degrees of phase margin at tt. These were tried in the loop deck with C_L as a parameter, at the three corners and 1.95 V:
+
+1. Cc alone: 12.8 pF gave 45.0 to 48.4 degrees and 16.2 pF 52 to 54 degrees, but 16.2 pF broke the specification's step rows (undershoot 252 mV and unload settling 6.4 us at ff_hot).
+2. Half the floor bias alone: 41.6 to 46.7 degrees.
+3. A feed-forward capacitor of 5 to 20 pF across R1, with Rz cut to 1.4 kOhm to keep 10 dB of gain margin at 10 mA: 44.9 to 49.9 degrees, but its pole-zero doublet left a slow tail after the load edge (settling 2.5 to 4.4 us).
+4. A large Rz (35 to 70 kOhm) for a zero near the no-load crossover: 45 to 54 degrees at no load, and the loop went unstable at 1 mA and above.
+
+The circuit takes two thirds of IBIAS as its floor and 11.6 pF of Cc, for 48.8 degrees or more at 470 pF on the schematic.
+
+## Load-edge detector ringing
+
+The load-edge detector's pull-down was raised from eight to sixteen and thirty-two units to help the step from 0 mA. At 1.95 V, where the pass device is saturated and damps little, the output then rang on the load edge, rising up to 550 mV above its starting level at ff_hot (`signoff sim ... step --at low=0,0.1m --schematic`). The step deck's undershoot and overshoot did not show it, because they look for the lowest point after the load edge and the highest after the unload edge. The deck now prints the rebound past the starting level after each edge, held by rows at 50 mV. The pull-down stays at eight units, and the undershoot was cut instead by referring the detector to ground with pfet_01v8_lvt diodes (the next entry but one).
+
+## VCN leg latched by mismatch
+
+With one 10/1 source and a sink replica only 1.1 times too strong, 4 of 30 mismatch samples at ff_hot swept to a second DC state in the accuracy deck (`signoff sim ... accuracy --schematic`). The source was stronger than the replica, the stack took VCN to 1.56 V, the folding nodes rose to the pair's common source, and the output sat at 1.55 to 1.74 V at light load. A fresh operating point found the normal state, and ngspice's HSPICE-compatible mode, which sign-off uses, found the latched one. The 10/1 source had 1.85 mV of threshold sigma, about 12% of current at 3 sigma in weak inversion, against a 10% margin. The leg now has two 10/1 sources and a replica 1.2 times too strong, and the accuracy deck's 30 samples at each corner gave -7.3 to +6.9 mV about 1.4 V on the schematic.
+
+## Load-edge detector headroom at ss_cold
+
+The ground-referred string first used pfet_01v8 for its diode. At ss, -40 C and 1.7 V the diode and the NMOS below it need more than the input at the full-load bias, so the string carried only about 155 nA of the 1.38 uA asked, and the detector's threshold rose by up to 45% during a load edge. The diode and its copies are pfet_01v8_lvt. The undershoot from 0 mA fell from 290 to 271 mV at ff_hot on the schematic.
+
+## Accuracy runs
+
+Under the sign-off's HSPICE-compatible mode every point of a DC sweep starts its operating point afresh, and with the added detectors, hold, sink and boost each went through gmin stepping. An accuracy run on the extracted core took 80 s at tt and 106 s at ff_hot (rerun by hand in its folder under the sign-off's start-up file), against 8 s for the same deck in ngspice's own mode with the same results. The first sign-off run spent 1,334 s on the regulator's rows, and a few of the 101 points in 30 samples came out of gmin stepping unsettled, 60 mV off their neighbours (ss_cold, sample 12, 2.7 mA), which failed the lowest-output row. The accuracy and offset decks now set a guess of 1.4 V on VOUT and 0.7 V on FB, which removed the stepping at tt, and the load sweep takes 0.25 mA steps in place of 0.1 mA, 41 points for each input. A run takes about 38 s at ff_hot.
+
+## Start-up time
+
+Start-up from EN now takes 77 to 89 us with the core extracted (SR), and up to 94.4 us at ss, -40 C with the passives high (CR), against 30 to 32 us before and the 100 us limit. The floor is two thirds of what it was and Cc 1.6 times larger, so the amplifier slews the gate and the output more slowly. While the pass current is below the cut-off detectors' trip the output sink also draws its 10 uA, and the larger unload detector's pull-up acts against the rising output. The margin is small, and no change was made for it.
+
+## Model after the change
+
+The model bench's two-ramp fit of the load-edge detector found its response at 1.6 V/us less than twice that at 0.8 V/us, so the line through them crosses zero below zero slope and the bench stopped. The fit now clamps the threshold to zero. With the new parameters the model's output had not settled 20 us after an edge in its testbench (165 uV off at 1.7 V and 0.1 mA at tt), because the floor is lower and Cc larger, so the testbench waits 40 us. The model bench's step also started the model from off at time zero, and with start-up now near 80 us the model was still rising when the load edge came at 40 us (0.84 to 1.03 V in the datasheet's curve), while the transistors start from their operating point. The bench's undershoot error read 2.6 to 19.2% on that comparison. The model now starts up for 150 us before the step, and the error is 16.7 to 24.2% (`signoff sim signoff/bombo_rail.toml model` at the three corners), close to the 25% row at ff_hot.
+
+## Detector chatter on the load edge
+
+The datasheet's step curves show the output chattering at 10 to 20 MHz for about 0.5 us after a load edge, below its starting level, at ff_hot from 0.1 mA and at every corner from no load. The load-edge detector turns on and off as the output's slope crosses its threshold. The rebound rows look only above the starting level and do not see it. No change was made for it.
