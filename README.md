@@ -48,7 +48,7 @@ The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire c
 
 ## Results
 
-Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR), made before the clean-clone run of `.ci/run` on the same circuit. In it br_error_amp, br_sense_mirror, br_divider and br_boost are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
+Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) within `.ci/run` on a clean clone. In it br_error_amp, br_sense_mirror, br_divider and br_boost are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ These rows of the project's own hold the regulator at no load, with 10 pF and 47
 | Settling after the unload edge, 10 pF and 470 pF | at most 5 us | 6.43 us at 1 nF | 5.65 us | ff_hot, 470 pF, 1.7 V | SR | missed, pending |
 | Undershoot of a 0 to 10 mA edge 3 us after the output enters its window | at most 300 mV | 451 mV | 313.8 mV | ff_hot, 1.7 V | SR | missed, pending |
 
-The rows that miss stay in `signoff/pending` with their best figures and carry three recorded attempts each (`out_of_reach` in `signoff/regulator.toml`, and doc/design_notes.md). The rows from the gain margin down, the no-load offset, the rebound rows, the 250 mV step and line targets and the 21 uA quiescent target are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz and phase margin at 1 nF are stretch rows and gate nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection.
+The rows that miss stay in `signoff/pending` with their best figures, and doc/design_notes.md records at least three attempts for each. The rows from the gain margin down, the no-load offset, the rebound rows, the 250 mV step and line targets and the 21 uA quiescent target are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz and phase margin at 1 nF are stretch rows and gate nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection.
 
 `signoff run signoff/crossings.toml` (CR) holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. There the worst figures are undershoot 215.6 mV from 0.1 mA and 323.2 mV from no load (ss, 105 C, 1.7 V), settling with 470 pF 6.03 us (the same), gain margin 10.1 dB with 470 pF (ss, -40 C, passives high, 1.95 V), supply rejection at 10 kHz 38.6 dB, folding nodes 3 mV above 4 kT/q (ff, -40 C) and start-up in 94.4 us (ss, -40 C, passives high). The rows that miss there are the same four, listed in `signoff/pending`.
 
