@@ -1,6 +1,7 @@
-* bombo-rail supply rejection at 10 mA
+* bombo-rail supply rejection
 .include ../cells/bombo_rail.spice
 .param vdd=1.8
+.param load=10m
 
 * supplies and bench sources
 * Only VIN carries the AC signal. The IBIAS source hangs from VIN and follows it.
@@ -15,7 +16,7 @@ RIB vin ibias 100meg
 * regulator and load
 XDUT vin 0 en vref ibias vout bombo_rail
 CL vout 0 100p
-ILOAD vout 0 10m
+ILOAD vout 0 {load}
 
 .control
 ac dec 40 10 100meg

@@ -15,7 +15,7 @@ REN vin en 1k
 
 * sense mirror and the pass device it copies
 * VBP, VBN, VCP and VCN are left to their own diodes.
-XSM vin 0 en ibias vg vout vbp vbn vcp vcn vins br_sense_mirror
+XSM vin 0 en ibias vg vout vbp vbn vcp vcn vins fi br_sense_mirror
 XPASS vinp vg vout en br_pass
 VG vg 0 {vdd}
 

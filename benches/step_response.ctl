@@ -50,4 +50,20 @@ else
   end
   echo "settle_load_us = $&settle_load"
   echo "settle_unload_us = $&settle_unload"
+
+  * report the ringing ratio of each edge
+  let ring_start = load_start
+  let ring_stop = unload_start
+  let ring_final = load_final
+  .include ringing.ctl
+  if ring_valid
+    echo "ringing_load = $&ring_ratio"
+  end
+  let ring_start = unload_start
+  let ring_stop = step_end
+  let ring_final = unload_final
+  .include ringing.ctl
+  if ring_valid
+    echo "ringing_unload = $&ring_ratio"
+  end
 end

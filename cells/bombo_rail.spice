@@ -4,6 +4,7 @@
 .include br_pass.spice
 .include br_divider.spice
 .include br_boost.spice
+.include br_fast_path.spice
 
 .subckt bombo_rail VIN GND EN VREF IBIAS VOUT
 XCORE VIN GND EN VREF IBIAS VOUT FB FB VIN VIN GND bombo_rail_open
@@ -14,7 +15,8 @@ XCORE VIN GND EN VREF IBIAS VOUT FB FB VIN VIN GND bombo_rail_open
 * sense finger and GDV is the divider's ground, so a bench can read each current at a source of its own.
 .subckt bombo_rail_open VIN GND EN VREF IBIAS VOUT FBA FBD VINP VINS GDV
 XEA VIN GND VREF FBA VG VBP VBN VCP VCN br_error_amp
-XSM VIN GND EN IBIAS VG VOUT VBP VBN VCP VCN VINS br_sense_mirror
+XSM VIN GND EN IBIAS VG VOUT VBP VBN VCP VCN VINS FI br_sense_mirror
+XFP VIN GND EN VG VOUT VBN FI br_fast_path
 XPS VINP VG VOUT EN br_pass
 XDV VOUT FBD GDV br_divider
 XBS VIN GND VREF FBA VBP VBN br_boost

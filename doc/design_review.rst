@@ -364,8 +364,7 @@ crossings configuration runs them too.
        detector's pull-up is disabled meanwhile. The hold and sink draw
        3 I_B/15 at rest, counted in the quiescent rows.
      - Row ``zero_settling_unload``, rows ``quiescent_current`` and
-       ``quiescent_target``. The planted fault ``sink_on_hold_node`` must fail
-       ``zero_settling_unload``.
+       ``quiescent_target``. No planted fault targets the hold and the sink.
    * - P4
      - No change acted on the undershoot from 0 mA.
      - Serious

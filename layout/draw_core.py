@@ -479,15 +479,10 @@ def br_divider():
 
 
 def br_sense_mirror():
-    """Sense mirror: VBN sinks, rows of 4/5 units, small NMOS, two VIN well rows, two MIM caps on top."""
+    """Sense mirror: VBN sinks, NMOS sink row, small NMOS with the floor units, one VIN well row."""
     blk = Block("br_sense_mirror")
-    ports = ["VIN", "GND", "EN", "IBIAS", "VG", "VOUT", "VBP", "VBN", "VCP", "VCN", "VINS"]
+    ports = ["VIN", "GND", "EN", "IBIAS", "VG", "VOUT", "VBP", "VBN", "VCP", "VCN", "VINS", "FI"]
     junctions = {}
-    keepers = ["XQKN" + s for s in "ABCDEF"]
-    pullups = ["XWKP" + s for s in "ABCD"]
-    holds = ["XHS" + s for s in "ABCDEFGHIJKL"]
-    cx_fingers = ["XCR" + s for s in "ABCDEFGH"]
-    kx_fingers = ["XKR" + s for s in "ABCDEFGHIJKL"]
     devices = {
         "XMEP": ("ENB", "EN", "VIN"), "XMEN": ("ENB", "EN", "GND"),
         "XMSH": ("IBIAS", "ENB", "GND"), "XMUB": ("VBP", "EN", "VIN"),
@@ -502,25 +497,7 @@ def br_sense_mirror():
         "XMPP": ("VCP", "VCP", "VIN"), "XMNP": ("VCP", "VBN", "GND"),
         "XMPN": ("VCN", "VBP", "VIN"), "XMPO": ("VCN", "VBP", "VIN"),
         "XMNN": ("VCN", "VCN", "NS"), "XMNR": ("NS", "VBN", "GND"),
-        "XQGD": ("PD", "PD", "VIN"), "XQFPA": ("DD", "PD", "VIN"), "XQFPB": ("DD", "PD", "VIN"),
-        "XQCG": ("PD", "VBG", "GD"), "XQGN": ("GD", "GD", "GND"),
-        "XQRP": ("VBG", "VBU", "VIN"), "XQRB": ("VBG", "VBG", "NR"), "XQRN": ("NR", "NR", "GND"),
-        "XQDN": ("DD", "DD", "GND"), "XQFN": ("VG", "DD", "GND"),
-        "XWGU": ("GU", "GU", "GND"), "XWFUA": ("DU", "GU", "GND"), "XWFUB": ("DU", "GU", "GND"),
-        "XWNB": ("VBU", "VBN", "GND"), "XWPB": ("VBU", "VBU", "VIN"),
-        "XWGB": ("GU", "VBU", "VIN"), "XWDP": ("DU", "DU", "VIN"), "XWFQ": ("VG", "DU", "WE"),
-        "XCSA": ("CX", "VBN", "GND"), "XKSA": ("KX", "VBN", "GND"), "XKSB": ("KX", "VBN", "GND"),
-        "XMUX": ("CX", "EN", "VIN"), "XMUY": ("KX", "EN", "VIN"),
-        "XCIP": ("CXB", "CX", "VIN"), "XCIN": ("CXB", "CX", "GND"),
-        "XKIP": ("KXB", "KX", "VIN"), "XKIN": ("KXB", "KX", "GND"),
-        "XWEN": ("WE", "CXB", "VIN"), "XHCA": ("VG", "CXB", "HC"),
-        "XOSW": ("VOUT", "KXB", "OS"), "XOSK": ("OS", "FI", "GND"), "XQBK": ("DD", "KXB", "GND"),
     }
-    devices |= {name: ("DD", "VBN", "GND") for name in keepers}
-    devices |= {name: ("DU", "VBU", "VIN") for name in pullups}
-    devices |= {name: ("HC", "FI", "GND") for name in holds}
-    devices |= {name: ("CX", "VG", "VIN") for name in cx_fingers}
-    devices |= {name: ("KX", "VG", "VIN") for name in kx_fingers}
 
     # stack the rows from the bottom, each with its tracks below and above
     # row, tallest section, tracks below, tracks above, gate bar on top
@@ -528,19 +505,11 @@ def br_sense_mirror():
     # Both bar contacts of a section share one x, so its bottom gate must take a lower track
     # and its top gate an upper one.
     stack = [
-        ("a", 20.0, ["VBN", "GND"], ["VX"], False),
+        ("a", 15.0, ["VBN", "GND"], ["VX"], False),
         ("b", 20.0, ["VBN", "GND"], ["VBP", "VCP", "NS"], False),
-        ("c", 4.0, ["FI", "GND"], ["HC"], False),
-        ("d", 4.0, ["FI", "GND"], ["FP", "OS"], False),
-        ("e", 4.0, ["FI", "GND"], ["OS"], False),
-        ("f", 4.0, ["FI", "GND"], ["OS"], False),
-        ("g", 4.0, ["VBN", "GND"], ["VBU", "DD", "KX", "CX"], False),
-        ("h", 2.5, ["GND", "FI", "HC", "OS", "NS", "VBN", "IBIAS", "VCN", "NR", "GD", "VOUT", "ENB", "KX"],
-         ["EN", "CXB", "KXB", "PD", "VBG", "DU", "GU", "VG", "CX", "DD"], True),
-        ("i", 2.0, ["EN", "ENB", "CXB", "KXB", "PD", "VBG", "DU", "GU", "VG", "KX", "DD"],
-         ["VIN", "VBP", "VCP", "VBU", "FP", "VBN", "CX"], True),
-        ("j", 10.0, ["VBP", "VX", "VG", "CX", "KX", "VCN", "VBN", "DU", "CXB"],
-         ["VIN", "WE", "SNS", "VINS", "VOUT"], False),
+        ("c", 4.0, ["GND", "FI", "IBIAS", "VCN", "NS", "VBN", "ENB"], ["EN", "FP"], True),
+        ("d", 10.0, ["VBP", "VX", "VG", "EN", "VCP", "FP", "VCN", "VBN", "ENB"],
+         ["VIN", "SNS", "VINS", "VOUT"], False),
     ]
     y_row = {}
     top = None
@@ -549,12 +518,10 @@ def br_sense_mirror():
         add_tracks(blk, row, y0 + FIRST, -TRACK_PITCH, low)
         top = add_tracks(blk, row, y0 + w + (-FIRST if bar_on_top else NEAR), TRACK_PITCH, high)
         y_row[row] = (y0, w)
-    top = add_tracks(blk, "cap", top + TRACK_PITCH, TRACK_PITCH, ["GD", "GU"])
 
-    # draw the VBN sinks, the unit rows, the small NMOS and the two VIN well rows
+    # draw the VBN sinks, the small NMOS with the floor units and the VIN well row
     # MNS and MNX are interdigitated between dummies because MNX must copy MNS exactly.
-    # Every ratio is made of identical unit fingers side by side, so it holds at the corners:
-    # the FI units in rows c to f, the VBN units in row g, the 2/1 string and VBU units, the pass fingers.
+    # The floor is five identical 4/5 units side by side, so its half of IBIAS holds at the corners.
     rows = {
         "a": ("GND", False, [
             matched(5.0, 15.0, "GND", ("XMNS",) * 2, ("XMNX",) * 2, "VBN", "VX", {"VBN": "bottom"})]),
@@ -564,48 +531,14 @@ def br_sense_mirror():
             "tap",
             ("mos", 5.0, 16.0, ["NS", "GND", "NS", "GND"], ["XMNR"] * 3, {"VBN": "bottom"}, ())]),
         "c": ("GND", False, [
-            ("mos", 5.0, 4.0, ["GND", "HC"] * 6 + ["GND"], holds, {"FI": "bottom"}, (4, 8))]),
-        "d": ("GND", False, [
-            ("mos", 5.0, 4.0, ["FI", "GND", "FI", "GND", "FP", "GND"] + ["OS", "GND"] * 3 + ["OS"],
-             ["XMFA", "XMFB", "XMFC", "XMFD", "XMFE"] + ["XOSK"] * 7, {"FI": "bottom"}, (3, 9))]),
-        "e": ("GND", False, [
-            ("mos", 5.0, 4.0, ["GND", "OS"] * 6 + ["GND"], ["XOSK"] * 12, {"FI": "bottom"}, (4, 8))]),
-        "f": ("GND", False, [
-            ("mos", 5.0, 4.0, ["OS", "GND"] * 6, ["XOSK"] * 11, {"FI": "bottom"}, (3, 7))]),
-        "g": ("GND", False, [
-            ("mos", 5.0, 4.0, ["VBU", "GND", "DD", "GND", "DD", "GND", "DD", "GND", "KX", "GND", "CX"],
-             ["XWNB"] + keepers + ["XKSA", "XKSB", "XCSA"], {"VBN": "bottom"}, (1, 3, 5, 7, 9))]),
-        "h": ("GND", False, [
             ("mos", 0.15, 0.5, ["ENB", "GND"], ["XMEN"], {"EN": "bottom"}, ()),
             ("mos", 0.15, 2.0, ["GND", "IBIAS", "FI"], ["XMSH", "XMSW"], {"ENB": "bottom", "EN": "top"}, ()),
             ("mos", 0.15, 1.0, ["VCN", "GND", "VBN"], ["XMDC", "XMDN"], {"ENB": "bottom"}, ()),
             ("mos", 0.25, 2.5, ["VCN", "NS"], ["XMNN"], {"VCN": "bottom"}, ()),
             "tap",
-            ("mos", 0.5, 1.0, ["DD"] + ["GND", "VG"] * 4 + ["GND"], ["XQDN"] + ["XQFN"] * 8,
-             {"DD": "bottom"}, ()),
-            ("mos", 1.0, 2.0, ["GU", "GND", "DU", "GND"], ["XWGU", "XWFUA", "XWFUB"], {"GU": "bottom"}, ()),
-            ("mos", 1.0, 2.0, ["PD", "GD", "GND"], ["XQCG", "XQGN"], {"VBG": "top", "GD": "bottom"}, ()),
-            ("mos", 1.0, 2.0, ["VBG", "NR", "GND"], ["XQRB", "XQRN"], {"VBG": "top", "NR": "bottom"}, ()),
-            "tap",
-            ("mos", 2.0, 0.42, ["CXB", "GND", "KXB"], ["XCIN", "XKIN"], {"CX": "top", "KX": "bottom"}, ()),
-            ("mos", 0.15, 1.0, ["VG", "HC"], ["XHCA"], {"CXB": "bottom"}, ()),
-            ("mos", 0.15, 2.0, ["VOUT", "OS"], ["XOSW"], {"KXB": "bottom"}, ()),
-            ("mos", 0.15, 0.42, ["DD", "GND"], ["XQBK"], {"KXB": "bottom"}, ())]),
-        "i": ("VIN", True, [
-            ("mos", 0.15, 1.0, ["ENB", "VIN", "VBP"], ["XMEP", "XMUB"], {"EN": "bottom"}, ()),
-            ("mos", 0.15, 1.0, ["VCP", "VIN", "CX"], ["XMUC", "XMUX"], {"EN": "bottom"}, ()),
-            ("mos", 0.15, 1.0, ["VIN", "KX"], ["XMUY"], {"EN": "bottom"}, ()),
-            ("mos", 1.0, 0.5, ["VCP", "VIN"], ["XMPP"], {"VCP": "bottom"}, ()),
-            ("mos", 1.0, 0.42, ["CXB", "VIN", "KXB"], ["XCIP", "XKIP"], {"CX": "top", "KX": "bottom"}, ()),
-            "tap",
-            ("lvt", 1.0, 2.0, ["PD", "VIN", "DD", "VIN"], ["XQGD", "XQFPA", "XQFPB"], {"PD": "bottom"}, (1,)),
-            ("mos", 1.0, 2.0, ["VBU", "VIN", "DU", "VIN", "DU", "VIN", "GU"], ["XWPB"] + pullups + ["XWGB"],
-             {"VBU": "bottom"}, (1, 3, 5)),
-            ("mos", 1.0, 2.0, ["VIN", "VBG"], ["XQRP"], {"VBU": "bottom"}, ()),
-            ("mos", 1.0, 2.0, ["FP", "VIN", "VBN"], ["XMPF", "XMPG"], {"FP": "bottom"}, (1,)),
-            "tap",
-            ("mos", 0.5, 2.0, ["DU", "VIN"], ["XWDP"], {"DU": "bottom"}, ())]),
-        "j": ("VIN", True, [
+            ("mos", 5.0, 4.0, ["FI", "GND", "FI", "GND", "FP", "GND"],
+             ["XMFA", "XMFB", "XMFC", "XMFD", "XMFE"], {"FI": "bottom"}, (3,))]),
+        "d": ("VIN", True, [
             ("mos", 1.0, 10.0, ["VIN", "VBP", "VIN", "VBP", "VIN", "VCN", "VIN"], ["XMPB"] * 4 + ["XMPN", "XMPO"],
              {"VBP": "bottom"}, (2, 4)),
             "tap",
@@ -613,11 +546,10 @@ def br_sense_mirror():
             ("mos", 0.5, 10.0, ["SNS", "VBN"], ["XMDB"], {"VX": "bottom"}, ()),
             ("mos", 0.35, 3.6, ["VINS", "SNS"], ["XMSE"], {"VG": "bottom"}, ()),
             "tap",
-            ("mos", 0.35, 3.6, ["VIN", "CX"] * 4 + ["VIN", "KX"] * 6 + ["VIN"], cx_fingers + kx_fingers,
-             {"VG": "bottom"}, (4, 8, 14)),
-            "tap",
-            ("mos", 0.5, 2.0, ["WE", "VG"] * 6 + ["WE"], ["XWFQ"] * 12, {"DU": "bottom"}, ()),
-            ("mos", 0.15, 2.0, ["WE", "VIN"] * 3 + ["WE"], ["XWEN"] * 6, {"CXB": "bottom"}, ())]),
+            ("mos", 0.15, 1.0, ["ENB", "VIN", "VBP"], ["XMEP", "XMUB"], {"EN": "bottom"}, ()),
+            ("mos", 0.15, 1.0, ["VCP", "VIN"], ["XMUC"], {"EN": "bottom"}, ()),
+            ("mos", 1.0, 0.5, ["VCP", "VIN"], ["XMPP"], {"VCP": "bottom"}, ()),
+            ("mos", 1.0, 2.0, ["FP", "VIN", "VBN"], ["XMPF", "XMPG"], {"FP": "bottom"}, (1,))]),
     }
     ends = {}
     for row, (rail, well, items) in rows.items():
@@ -625,38 +557,152 @@ def br_sense_mirror():
         ends[row] = draw_row(blk, row, y0, w, rail, items, devices, junctions, well=well)
 
     # join the rows on trunks right of every row they pass
-    # Nets of the rows under the capacitors only get their trunks right of those shorter rows.
+    # Nets of the two short upper rows get their trunks right of those rows.
     seen = {}
     for row, net in blk.tracks:
         seen.setdefault(net, set()).add(row)
     crossing = [net for net, rows_of in seen.items() if len(rows_of) > 1]
-    upper = {"h", "i", "j", "cap"}
+    upper = {"c", "d"}
     local = [net for net in crossing if seen[net] <= upper]
-    x_local = add_trunks(blk, max(ends[row] for row in upper - {"cap"}) + 1.0, local)
+    x_local = add_trunks(blk, max(ends[row] for row in upper) + 1.0, local)
     x_right = add_trunks(blk, max(max(ends.values()) + 1.0, x_local + 0.3),
                          [net for net in crossing if net not in local])
 
-    # place both capacitors over one VOUT met3 plate above the tracks
-    # Nothing but the plate lies under a capm, which must not straddle any lower layer.
-    y_plate = top + 1.5
-    caps = {"GD": (1.0, 24.0), "GU": (27.0, 42.0)}
-    for net, (x1, size) in caps.items():
-        mim(blk, x1, y_plate + 1.0, size, size)
-        pad_x = x1 + size / 2 - 0.5
-        via2_pad(blk, pad_x, blk.tracks[("cap", net)][0])
-        blk.tracks[("cap", net)][1].append(pad_x)
-        blk.box("met4", pad_x + 0.1, blk.tracks[("cap", net)][0], pad_x + 1.1, y_plate + 2.0)
-    plate_x2 = max(x1 + size for x1, size in caps.values()) + 1.0
-    plate_y2 = y_plate + 1.0 + max(size for _, size in caps.values()) + 1.0
-    blk.box("met3", 0.0, y_plate, plate_x2, plate_y2)
+    finish_tracks(blk, -0.8, x_right, ports)
+    label_ports(blk, ports, -0.6)
+    report_junctions(junctions)
+    return blk
 
-    # tie the plate down to the VOUT track between the capacitors
-    vout_y = blk.tracks[("j", "VOUT")][0]
-    strap_x = 26.0
+
+def br_fast_path():
+    """Fast path: rows of 4/5 units, small NMOS, two VIN well rows of pass and 2/1 fingers, MIM on top."""
+    blk = Block("br_fast_path")
+    ports = ["VIN", "GND", "EN", "VG", "VOUT", "VBN", "FI"]
+    junctions = {}
+    holds = ["XHS" + s for s in "ABCDEFGHIJKL"]
+    cx_fingers = ["XCR" + s for s in "ABCDEFGH"]
+    kx_fingers = ["XKR" + s for s in "ABCDEFGHIJKL"]
+    devices = {
+        "XWNB": ("VBU", "VBN", "GND"), "XWPB": ("VBU", "VBU", "VIN"),
+        "XQGD": ("PD", "PD", "VIN"), "XQCG": ("PD", "VBG", "GD"), "XQGN": ("GD", "GD", "GND"),
+        "XQRP": ("VBG", "VBU", "VIN"), "XQRB": ("VBG", "VBG", "NR"), "XQRN": ("NR", "NR", "GND"),
+        "XFP": ("VBN", "PD", "VIN"), "XFK": ("VBN", "VBN", "GND"),
+        "XRN": ("RP", "GD", "RL"), "XRL": ("RL", "VBN", "GND"), "XRPD": ("RP", "RP", "VIN"),
+        "XRP": ("VBN", "RP", "VIN"), "XRK": ("VBN", "VBN", "GND"),
+        "XCSA": ("CX", "VBN", "GND"), "XKSA": ("KX", "VBN", "GND"), "XKSB": ("KX", "VBN", "GND"),
+        "XMUX": ("CX", "EN", "VIN"), "XMUY": ("KX", "EN", "VIN"),
+        "XCIP": ("CXB", "CX", "VIN"), "XCIN": ("CXB", "CX", "GND"),
+        "XKIP": ("KXB", "KX", "VIN"), "XKIN": ("KXB", "KX", "GND"),
+        "XHCA": ("VG", "CXB", "HC"), "XOSW": ("VOUT", "KXB", "OS"), "XOSK": ("OS", "FI", "GND"),
+    }
+    devices |= {name: ("HC", "FI", "GND") for name in holds}
+    devices |= {name: ("CX", "VG", "VIN") for name in cx_fingers}
+    devices |= {name: ("KX", "VG", "VIN") for name in kx_fingers}
+
+    # stack the rows from the bottom, each with its tracks below and above
+    # row, tallest section, tracks below, tracks above, gate bar on top
+    stack = [
+        ("a", 4.0, ["FI", "GND"], ["HC"], False),
+        ("b", 4.0, ["FI", "GND"], ["OS"], False),
+        ("c", 4.0, ["FI", "GND"], ["OS"], False),
+        ("d", 4.0, ["FI", "GND", "VBN"], ["OS", "CX", "KX", "RL"], False),
+        ("e", 4.0, ["VBN"], ["GND"], False),
+        ("f", 2.0, ["GND", "VBN", "NR", "GD", "KX", "CXB", "KXB", "HC", "OS", "RL", "VOUT"],
+         ["VBG", "RP", "CX", "VG", "PD", "VBU"], True),
+        ("g", 3.6, ["VBG", "VBU", "PD", "VG"], ["CX", "KX", "VBN", "VIN"], False),
+        ("h", 2.0, ["RP", "EN", "KX", "CXB", "KXB", "VBN"], ["CX", "VIN"], True),
+    ]
+    y_row = {}
+    top = None
+    for row, w, low, high, bar_on_top in stack:
+        y0 = 3.0 if top is None else top + len(low) * TRACK_PITCH - FIRST
+        add_tracks(blk, row, y0 + FIRST, -TRACK_PITCH, low)
+        top = add_tracks(blk, row, y0 + w + (-FIRST if bar_on_top else NEAR), TRACK_PITCH, high)
+        y_row[row] = (y0, w)
+    top = add_tracks(blk, "cap", top + TRACK_PITCH, TRACK_PITCH, ["GD"])
+
+    # draw the FI and VBN units, the small NMOS and the two VIN well rows
+    # The FI and VBN copies are 4/5 unit fingers and the VIN copies 2/1 fingers, so each ratio
+    # holds at the corners. XFK, XRK and XRL are drawn as 4/5 fingers too.
+    rows = {
+        "a": ("GND", False, [
+            ("mos", 5.0, 4.0, ["GND", "HC"] * 6 + ["GND"], holds, {"FI": "bottom"}, (4, 8))]),
+        "b": ("GND", False, [
+            ("mos", 5.0, 4.0, ["GND", "OS"] * 6 + ["GND"], ["XOSK"] * 12, {"FI": "bottom"}, (4, 8))]),
+        "c": ("GND", False, [
+            ("mos", 5.0, 4.0, ["GND", "OS"] * 6 + ["GND"], ["XOSK"] * 12, {"FI": "bottom"}, (4, 8))]),
+        "d": ("GND", False, [
+            ("mos", 5.0, 4.0, ["GND", "OS"] * 3 + ["GND"], ["XOSK"] * 6, {"FI": "bottom"}, (4,)),
+            ("mos", 5.0, 4.0, ["CX", "GND", "KX", "GND", "RL", "GND", "VBN", "GND"],
+             ["XCSA", "XKSA", "XKSB", "XRL", "XRL", "XFK", "XFK"], {"VBN": "bottom"}, (3,))]),
+        "e": ("GND", False, [
+            ("mos", 5.0, 4.0, ["GND", "VBN"] * 6 + ["GND"], ["XRK"] * 12, {"VBN": "bottom"}, (4, 8))]),
+        "f": ("GND", False, [
+            ("mos", 2.0, 0.42, ["CXB", "GND", "KXB"], ["XCIN", "XKIN"], {"CX": "top", "KX": "bottom"}, ()),
+            ("mos", 0.15, 1.0, ["VG", "HC"], ["XHCA"], {"CXB": "bottom"}, ()),
+            ("mos", 0.15, 2.0, ["VOUT", "OS"], ["XOSW"], {"KXB": "bottom"}, ()),
+            ("mos", 1.0, 2.0, ["RP", "RL"], ["XRN"], {"GD": "bottom"}, ()),
+            "tap",
+            ("mos", 5.0, 1.0, ["GND", "VBU"], ["XWNB"], {"VBN": "bottom"}, ()),
+            ("mos", 1.0, 2.0, ["PD", "GD", "GND"], ["XQCG", "XQGN"], {"VBG": "top", "GD": "bottom"}, ()),
+            ("mos", 1.0, 2.0, ["GND", "NR", "VBG"], ["XQRN", "XQRB"], {"VBG": "top", "NR": "bottom"}, ())]),
+        "g": ("VIN", True, [
+            ("mos", 0.35, 3.6, ["VIN", "CX"] * 4 + ["VIN", "KX"] * 6 + ["VIN"], cx_fingers + kx_fingers,
+             {"VG": "bottom"}, (4, 8, 14)),
+            "tap",
+            ("lvt", 1.0, 2.0, ["PD"] + ["VIN", "VBN"] * 4 + ["VIN"], ["XQGD"] + ["XFP"] * 8, {"PD": "bottom"}, ()),
+            ("mos", 1.0, 2.0, ["VBU", "VIN", "VBG"], ["XWPB", "XQRP"], {"VBU": "bottom"}, ())]),
+        "h": ("VIN", True, [
+            ("mos", 1.0, 2.0, ["RP"] + ["VIN", "VBN"] * 24 + ["VIN"], ["XRPD"] + ["XRP"] * 48, {"RP": "bottom"},
+             (13, 25, 37)),
+            ("mos", 0.15, 1.0, ["CX", "VIN", "KX"], ["XMUX", "XMUY"], {"EN": "bottom"}, ()),
+            ("mos", 1.0, 0.42, ["CXB", "VIN", "KXB"], ["XCIP", "XKIP"], {"CX": "top", "KX": "bottom"}, ())]),
+    }
+    ends = {}
+    for row, (rail, well, items) in rows.items():
+        y0, w = y_row[row]
+        ends[row] = draw_row(blk, row, y0, w, rail, items, devices, junctions, well=well)
+
+    # join the rows on trunks right of every row they pass
+    # VBU and VBG carry only the string current, tens of nA, and a few fF of wiring on them took
+    # much of the boost in the extracted bench. Their devices end rows f and g, and the nets of
+    # those two rows get trunks right beside them, VBG and VBU first.
+    seen = {}
+    for row, net in blk.tracks:
+        seen.setdefault(net, set()).add(row)
+    crossing = [net for net, rows_of in seen.items() if len(rows_of) > 1]
+    string = [net for net in crossing if seen[net] <= {"f", "g"}]
+    string.sort(key=lambda net: net not in ("VBG", "VBU"))
+    upper = [net for net in crossing if net not in string and seen[net] <= {"f", "g", "h", "cap"}]
+    x_string = add_trunks(blk, max(ends["f"], ends["g"]) + 1.0, string)
+    x_upper = add_trunks(blk, max(ends["h"] + 1.0, x_string + 0.3), upper)
+    x_right = add_trunks(blk, max(max(ends.values()) + 1.0, x_upper + 0.3),
+                         [net for net in crossing if net not in string + upper])
+
+    # place the capacitor over a VOUT met3 plate above the tracks
+    # Nothing but the plate lies under the capm, which must not straddle any lower layer.
+    y_plate = top + 1.5
+    size = 24.0
+    mim(blk, 1.0, y_plate + 1.0, size, size)
+    pad_x = 1.0 + size / 2 - 0.5
+    gd_y = blk.tracks[("cap", "GD")][0]
+    via2_pad(blk, pad_x, gd_y)
+    blk.tracks[("cap", "GD")][1].append(pad_x)
+    blk.box("met4", pad_x + 0.1, gd_y, pad_x + 1.1, y_plate + 2.0)
+    plate_x2 = size + 2.0
+    blk.box("met3", 0.0, y_plate, plate_x2, y_plate + size + 2.0)
+
+    # tie the plate down to the VOUT track along the left edge, clear of the string
+    vout_y = blk.tracks[("f", "VOUT")][0]
+    strap_x = 0.3
     blk.box("met3", strap_x - 0.3, vout_y - 0.3, strap_x + 0.3, y_plate + 0.5)
     blk.box("via2", strap_x - VIA2 / 2, vout_y - VIA2 / 2, strap_x + VIA2 / 2, vout_y + VIA2 / 2)
 
-    finish_tracks(blk, -0.8, max(x_right, plate_x2), ports)
+    # XFP and XRP are netlisted as copies, so give their junctions per finger
+    for name, copies in (("XFP", 8), ("XRP", 48)):
+        junctions[name] = {k: [v / copies for v in junctions[name][k]] for k in "ds"}
+
+    finish_tracks(blk, -0.8, x_right, ports)
     label_ports(blk, ports, -0.6)
     report_junctions(junctions)
     return blk
@@ -733,6 +779,6 @@ def write(blk):
 
 
 if __name__ == "__main__":
-    for draw in (br_error_amp, br_divider, br_sense_mirror, br_boost):
+    for draw in (br_error_amp, br_divider, br_sense_mirror, br_fast_path, br_boost):
         print(f"drawing {draw.__name__}")
         write(draw())

@@ -302,8 +302,8 @@ def block_runs(run_dir, temperature):
     half = first_time(rows, 5e-6, after / 2)
     params["bias_charge"] = after * (half - 5e-6) / math.log(after / before - 1)
 
-    # edge detectors: two ramps each, read where settled and where half on
-    write_bias(run_dir, {"gate_bias": gates["low"], "feedback_bias": measured["low"][0]})
+    # fast path: two ramps each, read where settled and where half on, with the amplifier steered
+    write_bias(run_dir, {"gate_bias": gates["low"], "feedback_bias": measured["low"][0] - 0.3})
     ngspice(run_dir, "detector_down.sp")
     rows = [(time, -current) for time, current in read_table(run_dir / "detector_down", (0, 3))]
     gain, threshold, charge = detector_fit(rows, ((5e-6, 0.5e-6, 0.8e6), (25e-6, 0.35e-6, 1.6e6)))
@@ -311,7 +311,7 @@ def block_runs(run_dir, temperature):
     params["down_threshold"] = threshold / measured["low"][2]
     params["down_charge"] = charge
 
-    write_bias(run_dir, {"gate_bias": gates["high"], "feedback_bias": measured["high"][0]})
+    write_bias(run_dir, {"gate_bias": gates["high"], "feedback_bias": measured["high"][0] + 0.3})
     ngspice(run_dir, "detector_up.sp")
     rows = read_table(run_dir / "detector_up", (0, 3))
     gain, threshold, charge = detector_fit(rows, ((5e-6, 0.5e-6, 0.8e6), (25e-6, 0.3e-6, 1.6e6)))

@@ -16,7 +16,8 @@ VG vg 0 1.0
 VOUT vout 0 1.4
 VFB fb 0 0.7
 XEA vin 0 vref fb vg vbp vbn vcp vcn br_error_amp
-XSM vin 0 en ibias vg vout vbp vbn vcp vcn vin br_sense_mirror
+XSM vin 0 en ibias vg vout vbp vbn vcp vcn vin fi br_sense_mirror
+XFP vin 0 en vg vout vbn fi br_fast_path
 XPS vinp vg vout en br_pass
 
 .control

@@ -18,7 +18,8 @@ VG vg 0 pwl(0 {gate_low} 5u {gate_low} 5.01u {gate_high})
 VFB fb 0 {feedback_low}
 VOUT vout 0 1.4
 XEA vin 0 vref fb vg vbp vbn vcp vcn br_error_amp
-XSM vin 0 en ibias vg vout vbp vbn vcp vcn vin br_sense_mirror
+XSM vin 0 en ibias vg vout vbp vbn vcp vcn vin fi br_sense_mirror
+XFP vin 0 en vg vout vbn fi br_fast_path
 
 .tran 5n 20u 0 10n
 

@@ -11,14 +11,17 @@ RREF ref_src vref 10k
 IB vin ibias 1u
 RIB vin ibias 100meg
 
-* amplifier and bias at 10 mA of pass current, the feedback input held at balance
+* amplifier, bias and fast path at 10 mA of pass current, the feedback input 0.3 V high
+* The amplifier is held at its source limit, and the run reads how much that limit grows while the
+* output rises.
 * The output rises at 0.8 V/us for 0.5 us and at 1.6 V/us for 0.3 us, each edge followed by a slow
 * return at 0.03 V/us. The input sits at 1.95 V to leave the output room, and the gate moves with it.
 VG vg 0 {gate_bias + 0.25}
 VFB fb 0 {feedback_bias}
 VOUT vout 0 pwl(0 1.4 5u 1.4 5.5u 1.8 10u 1.8 23.33u 1.4 25u 1.4 25.3u 1.88 30u 1.88 46u 1.4 50u 1.4)
 XEA vin 0 vref fb vg vbp vbn vcp vcn br_error_amp
-XSM vin 0 en ibias vg vout vbp vbn vcp vcn vin br_sense_mirror
+XSM vin 0 en ibias vg vout vbp vbn vcp vcn vin fi br_sense_mirror
+XFP vin 0 en vg vout vbn fi br_fast_path
 
 .tran 2n 50u 0 5n
 

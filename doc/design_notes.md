@@ -128,3 +128,21 @@ The model bench's two-ramp fit of the load-edge detector found its response at 1
 ## Detector chatter on the load edge
 
 The datasheet's step curves show the output chattering at 10 to 20 MHz for about 0.5 us after a load edge, below its starting level, at ff_hot from 0.1 mA and at every corner from no load. The load-edge detector turns on and off as the output's slope crosses its threshold. The rebound rows look only above the starting level and do not see it. No change was made for it.
+
+## One fast path in place of the edge detectors
+
+The load-edge detector of the light-load revision pulled the pass gate through a keeper and a gain of sixteen, and the output chattered at about 14 MHz after every load edge. Current injected into the pass gate flows through Rz into VOUT above the Rz corner, so that path's return ratio is near K.C_d.(1 + gm.Rz)/C_L and passes 1 from about 0.1 mA, and a keeper followed by a high gain makes it a relay. Any gate injection small enough to keep that ratio under 0.3 adds less than a tenth to Cc's own coupling, so the new block, br_fast_path, injects into the summing node VBN in place of the gate. The amplifier's tail and sinks rise together, the amplifier decides the gate's direction, and the main loop stays the only path to the gate. These attempts were made, each with `signoff sim signoff/bombo_rail.toml step --schematic --samples 0` over both inputs, 0 and 0.1 mA and 10, 100 and 470 pF (ringing ratios from the step deck's waveforms, by the same definition as the rows):
+
+1. The old detectors moved unchanged into the new block: ratios of 2.6 to 7.5 on the load edge at tt.
+2. No fast path at all: every ratio at or below 1.41, but 225 to 285 mV of undershoot from 0.1 mA, 390 to 472 mV from 0 mA, and 13 to 20 us to settle after unloading to 0 mA with 100 and 470 pF (tt and ff_hot).
+3. The slope sensor (the ground-referred string at I_B/15) copied eight times into VBN for each direction, with the cut-off detectors, the gate hold and the output sink kept: ratios up to 2.30 after a load edge from 0 mA with 100 pF at ff_hot, and 256 to 266 mV of overshoot at ff_hot against the 250 mV target.
+4. Twenty-four copies for the rising output: overshoot 244 mV, ratios up to 1.74, but the quiescent current rose to 25.2 uA at tt and the phase margin with 470 pF at no load fell to 33.5 degrees at ff_hot, 1.95 V. The copies sit at 1.2 V of VSD against 0.4 V in their diodes, so channel-length modulation adds about a fifth of their standing current to I_B, and 32 copies raised the floor 1.6 times.
+5. Larger gains on either side (12, 16 or 24 copies on both, 48 on the rising side alone, or 5 falling against 24 rising) oscillated at 7 MHz at 10 mA with 470 pF, or rang after a load edge from 0 mA with 100 pF (ratios from 1.96 to 313 at ff_hot).
+6. The string at I_B/60 with the copies' standing current cancelled by diode units beside the summing diode: quiescent current 19.8 uA, ratios at most 1.42, but the overshoot was 254 to 268 mV at ff_hot with 100 pF and 322 mV with 10 pF at 1.95 V.
+7. The same with 48 rising copies capped at eight string units of I_B (XRL), so that the rising boost shrinks with the load, the circuit now built. Its figures with the core extracted are in the README.
+
+The cap on the rising side answers the loop with 470 pF at no load: a boost while the output rises raises the no-load crossover above the output pole. The loop bench `loop_edge` draws a DC current from the sensing node, as a slope does, and shows that margin falling to about 22 degrees at ff_hot with 2 to 4 uA drawn (schematic). During a real load edge the pass current rises at the same time, and the step rows show no ringing.
+
+## Steps from no load after the change
+
+From 10 uA the pass gate must move about 0.3 V, two decades at about 0.13 V each, before the pass device carries 1 mA, and a 10 mA/us edge into 100 pF needs that within about 70 ns. Cc couples 0.74 of the output's fall into the gate, so the output falls near 0.4 V unless another path supplies the gate's charge first. The bias node VBN carries about 16 pF of gate, so the fast path raises the amplifier's bias in about 80 ns, after the first dip. Undershoot from 0 mA is 420 mV at ff_hot with 100 pF on the schematic (attempt 7), against 320 mV for the relay that it replaces, whose chatter this revision removes. The rows for steps from 0 mA stay in `signoff/pending` with their figures.
