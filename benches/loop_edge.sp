@@ -2,7 +2,7 @@
 .include ../cells/bombo_rail.spice
 .param vdd=1.8
 .param cl=100p
-.param iedge=2u
+.param iedge=4u
 
 * supplies and bench sources
 VIN vin 0 {vdd}
@@ -19,8 +19,8 @@ VLOOP fba fbd dc 0 ac 0
 ILOOP 0 fbd dc 0 ac 0
 
 * slope held on the sensing node
-* 2 uA out of the 1.15 pF sensor is the 1.7 V/us that the output falls early in a 0.1 to 10 mA
-* edge into 100 pF, so the bias stays boosted as it is during the edge.
+* 4 uA out of the 1.15 pF sensor is the 3.5 V/us at which the output falls early in a 0.1 to
+* 10 mA edge into 100 pF, so the bias stays boosted as it is during the edge.
 IEDGE xdut.xfp.gd 0 dc {iedge}
 
 * load

@@ -6,12 +6,11 @@
 XWNB VBU VBN GND GND sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWPB VBU VBU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
-* slope sensor
+* load-edge sensor
 * QCD couples VOUT into GD, the middle of a ground-referred string: the lvt diode QGD, the common
-* gate QCG and the diode QGN. A falling VOUT draws C.dV/dt out of GD through QCG and QGD, a rising one
-* pushes it into QGN, and each side is copied into the summing node VBN. The boost raises the
-* amplifier's tail and sinks together, so the amplifier alone decides which way the gate moves and
-* the main loop stays the only path to the pass gate.
+* gate QCG and the diode QGN. A falling VOUT draws C.dV/dt out of GD through QCG and QGD, and QGD is
+* copied into the summing node VBN. The boost raises the amplifier's tail and sinks together, so the
+* amplifier alone decides which way the gate moves and no second path pulls the gate down.
 * 1.15 pF carries 1.15 uA at 1 V/us, the output's slope early in a load edge into 100 pF.
 XQCD GD VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XQGD PD PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.29 pd=4.58 ps=2.29
@@ -28,17 +27,33 @@ XQRN NR NR GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.
 * Sixteen or more rang the output after a load edge from no load at ff_hot. XFK is eight string
 * units of summing diode beside them, so the copies' standing current leaves I_B where it was.
 XFP VBN PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 ad=0.29 as=0.32625 pd=2.29 ps=2.5762
-XFK VBN VBN GND GND sky130_fd_pr__nfet_01v8 w=8 l=5 ad=1.16 as=1.74 pd=8.58 ps=12.87
+XFK VBN VBN GND GND sky130_fd_pr__nfet_01v8 w=8 l=5 ad=1.16 as=2.4 pd=8.58 ps=17.2
 
-* rising output, QGN copied through RP, forty-eight copies into VBN
-* The unload edge starts at the full-load bias, so it takes the larger gain. XRL caps the copy at
-* eight string units of I_B, so the boost shrinks with the load. Without the cap, a boost on the
-* rising output at no load and 470 pF lifts the crossover above the output pole and the loop rings.
-XRN RP GD RL GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRL RL VBN GND GND sky130_fd_pr__nfet_01v8 w=8 l=5 ad=1.16 as=1.78 pd=8.58 ps=12.89
-XRPD RP RP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.29 pd=4.58 ps=2.29
-XRP VBN RP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=48 ad=0.29 as=0.33479 pd=2.29 ps=2.6265
-XRK VBN VBN GND GND sky130_fd_pr__nfet_01v8 w=48 l=5 ad=6.96 as=10.6 pd=51.48 ps=77.3
+* unload edge, a pull-up on the pass gate while VOUT rises fast
+* The pull-up lowers the pass current and with it gm.Rz, so its own loop weakens as it acts,
+* unlike a pull-down on the load edge, and it rings no edge (ringing rows). WGB idles I_B/15 in the
+* diode WGU, and six keeper units of the same size hold DU at VIN until twice that copy passes
+* them. XUNF adds a quarter of a floor unit to that unit, so the threshold stays above the
+* output's slope during start-up, about 0.05 V/us, where the bias is at its floor.
+* 3.5 pF puts the threshold, 2 (I_B/15 + I_F/12) over C, near 0.85 V/us at 10 mA and 0.057 V/us
+* at the floor.
+* WGB and WKP hang on VBW, not VBP. On VBP the loop through the tail and the pass gate made every
+* point of a DC sweep fail Newton's method.
+XWCU GU VOUT sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XUNB VBW VBN GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.2 pd=8.58 ps=8.6
+XUNF VBW FI GND GND sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUPB VBW VBW VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.6 pd=4.58 ps=4.6
+XWGU GU GU GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XWFUA DU GU GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XWFUB DU GU GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XWGB GU VBW VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.6 pd=4.58 ps=4.6
+XWKP DU VBW VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=6 ad=0.29 as=0.6 pd=2.29 ps=4.6
+* short for a small DU
+XWDP DU DU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twelve fingers of WDP's size, gain 24 against the 11.6 pF Cc
+XWFQ VG DU WE VIN sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* off while the gate hold acts
+XWEN WE CXB VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=2.32 as=1.74 pd=18.32 ps=13.74
 
 * cut-off detectors
 * Pass fingers on the pass gate hold CX and KX high against unit sinks on VBN while the pass device
@@ -97,8 +112,7 @@ XHSK HC FI GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=0.58 pd=4.29 ps=4.
 XHSL HC FI GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * output sink
-* Thirty floor units, 10 uA, discharge an overshoot while the pass device is cut off. The load-edge
-* detector is held off meanwhile, so the falling output does not drive the gate down again.
+* Thirty floor units, 10 uA, discharge an overshoot while the pass device is cut off.
 XOSW VOUT KXB OS GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOSK OS FI GND GND sky130_fd_pr__nfet_01v8 w=120 l=5 ad=17.4 as=27.08 pd=128.7 ps=197.54
 .ends br_fast_path

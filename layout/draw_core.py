@@ -575,7 +575,7 @@ def br_sense_mirror():
 
 
 def br_fast_path():
-    """Fast path: rows of 4/5 units, small NMOS, two VIN well rows of pass and 2/1 fingers, MIM on top."""
+    """Fast path: rows of 4/5 units, small NMOS, two VIN well rows of pass and small fingers, two MIMs on top."""
     blk = Block("br_fast_path")
     ports = ["VIN", "GND", "EN", "VG", "VOUT", "VBN", "FI"]
     junctions = {}
@@ -587,8 +587,10 @@ def br_fast_path():
         "XQGD": ("PD", "PD", "VIN"), "XQCG": ("PD", "VBG", "GD"), "XQGN": ("GD", "GD", "GND"),
         "XQRP": ("VBG", "VBU", "VIN"), "XQRB": ("VBG", "VBG", "NR"), "XQRN": ("NR", "NR", "GND"),
         "XFP": ("VBN", "PD", "VIN"), "XFK": ("VBN", "VBN", "GND"),
-        "XRN": ("RP", "GD", "RL"), "XRL": ("RL", "VBN", "GND"), "XRPD": ("RP", "RP", "VIN"),
-        "XRP": ("VBN", "RP", "VIN"), "XRK": ("VBN", "VBN", "GND"),
+        "XUNB": ("VBW", "VBN", "GND"), "XUNF": ("VBW", "FI", "GND"), "XUPB": ("VBW", "VBW", "VIN"),
+        "XWGU": ("GU", "GU", "GND"), "XWFUA": ("DU", "GU", "GND"), "XWFUB": ("DU", "GU", "GND"),
+        "XWGB": ("GU", "VBW", "VIN"), "XWKP": ("DU", "VBW", "VIN"), "XWDP": ("DU", "DU", "VIN"),
+        "XWFQ": ("VG", "DU", "WE"), "XWEN": ("WE", "CXB", "VIN"),
         "XCSA": ("CX", "VBN", "GND"), "XKSA": ("KX", "VBN", "GND"), "XKSB": ("KX", "VBN", "GND"),
         "XMUX": ("CX", "EN", "VIN"), "XMUY": ("KX", "EN", "VIN"),
         "XCIP": ("CXB", "CX", "VIN"), "XCIN": ("CXB", "CX", "GND"),
@@ -605,12 +607,11 @@ def br_fast_path():
         ("a", 4.0, ["FI", "GND"], ["HC"], False),
         ("b", 4.0, ["FI", "GND"], ["OS"], False),
         ("c", 4.0, ["FI", "GND"], ["OS"], False),
-        ("d", 4.0, ["FI", "GND", "VBN"], ["OS", "CX", "KX", "RL"], False),
-        ("e", 4.0, ["VBN"], ["GND"], False),
-        ("f", 2.0, ["GND", "VBN", "NR", "GD", "KX", "CXB", "KXB", "HC", "OS", "RL", "VOUT"],
-         ["VBG", "RP", "CX", "VG", "PD", "VBU"], True),
-        ("g", 3.6, ["VBG", "VBU", "PD", "VG"], ["CX", "KX", "VBN", "VIN"], False),
-        ("h", 2.0, ["RP", "EN", "KX", "CXB", "KXB", "VBN"], ["CX", "VIN"], True),
+        ("d", 4.0, ["FI", "GND", "VBN"], ["OS", "CX", "KX", "VBW"], False),
+        ("e", 2.0, ["GND", "VBN", "NR", "GD", "KX", "CXB", "KXB", "HC", "OS", "GU", "DU", "VOUT"],
+         ["VBG", "CX", "VG", "PD", "VBU"], True),
+        ("f", 3.6, ["VBG", "VBU", "PD", "VG"], ["CX", "KX", "VBN", "VIN"], False),
+        ("g", 2.0, ["VBW", "GU", "DU", "VG", "WE", "EN", "KX", "CXB", "KXB"], ["CX", "VIN"], True),
     ]
     y_row = {}
     top = None
@@ -619,11 +620,11 @@ def br_fast_path():
         add_tracks(blk, row, y0 + FIRST, -TRACK_PITCH, low)
         top = add_tracks(blk, row, y0 + w + (-FIRST if bar_on_top else NEAR), TRACK_PITCH, high)
         y_row[row] = (y0, w)
-    top = add_tracks(blk, "cap", top + TRACK_PITCH, TRACK_PITCH, ["GD"])
+    top = add_tracks(blk, "cap", top + TRACK_PITCH, TRACK_PITCH, ["GD", "GU"])
 
     # draw the FI and VBN units, the small NMOS and the two VIN well rows
     # The FI and VBN copies are 4/5 unit fingers and the VIN copies 2/1 fingers, so each ratio
-    # holds at the corners. XFK, XRK and XRL are drawn as 4/5 fingers too.
+    # holds at the corners. XFK and XUNB are drawn as 4/5 fingers too, and XWFQ as twelve of XWDP.
     rows = {
         "a": ("GND", False, [
             ("mos", 5.0, 4.0, ["GND", "HC"] * 6 + ["GND"], holds, {"FI": "bottom"}, (4, 8))]),
@@ -633,28 +634,30 @@ def br_fast_path():
             ("mos", 5.0, 4.0, ["GND", "OS"] * 6 + ["GND"], ["XOSK"] * 12, {"FI": "bottom"}, (4, 8))]),
         "d": ("GND", False, [
             ("mos", 5.0, 4.0, ["GND", "OS"] * 3 + ["GND"], ["XOSK"] * 6, {"FI": "bottom"}, (4,)),
-            ("mos", 5.0, 4.0, ["CX", "GND", "KX", "GND", "RL", "GND", "VBN", "GND"],
-             ["XCSA", "XKSA", "XKSB", "XRL", "XRL", "XFK", "XFK"], {"VBN": "bottom"}, (3,))]),
+            ("mos", 5.0, 4.0, ["CX", "GND", "KX", "GND", "VBN", "GND", "VBW"],
+             ["XCSA", "XKSA", "XKSB", "XFK", "XFK", "XUNB"], {"VBN": "bottom"}, (3, 5)),
+            ("mos", 5.0, 1.0, ["VBW", "GND"], ["XUNF"], {"FI": "bottom"}, ())]),
         "e": ("GND", False, [
-            ("mos", 5.0, 4.0, ["GND", "VBN"] * 6 + ["GND"], ["XRK"] * 12, {"VBN": "bottom"}, (4, 8))]),
-        "f": ("GND", False, [
             ("mos", 2.0, 0.42, ["CXB", "GND", "KXB"], ["XCIN", "XKIN"], {"CX": "top", "KX": "bottom"}, ()),
             ("mos", 0.15, 1.0, ["VG", "HC"], ["XHCA"], {"CXB": "bottom"}, ()),
             ("mos", 0.15, 2.0, ["VOUT", "OS"], ["XOSW"], {"KXB": "bottom"}, ()),
-            ("mos", 1.0, 2.0, ["RP", "RL"], ["XRN"], {"GD": "bottom"}, ()),
+            ("mos", 1.0, 2.0, ["GU", "GND", "DU", "GND"], ["XWGU", "XWFUA", "XWFUB"], {"GU": "bottom"}, ()),
             "tap",
             ("mos", 5.0, 1.0, ["GND", "VBU"], ["XWNB"], {"VBN": "bottom"}, ()),
             ("mos", 1.0, 2.0, ["PD", "GD", "GND"], ["XQCG", "XQGN"], {"VBG": "top", "GD": "bottom"}, ()),
             ("mos", 1.0, 2.0, ["GND", "NR", "VBG"], ["XQRN", "XQRB"], {"VBG": "top", "NR": "bottom"}, ())]),
-        "g": ("VIN", True, [
+        "f": ("VIN", True, [
             ("mos", 0.35, 3.6, ["VIN", "CX"] * 4 + ["VIN", "KX"] * 6 + ["VIN"], cx_fingers + kx_fingers,
              {"VG": "bottom"}, (4, 8, 14)),
             "tap",
             ("lvt", 1.0, 2.0, ["PD"] + ["VIN", "VBN"] * 4 + ["VIN"], ["XQGD"] + ["XFP"] * 8, {"PD": "bottom"}, ()),
             ("mos", 1.0, 2.0, ["VBU", "VIN", "VBG"], ["XWPB", "XQRP"], {"VBU": "bottom"}, ())]),
-        "h": ("VIN", True, [
-            ("mos", 1.0, 2.0, ["RP"] + ["VIN", "VBN"] * 24 + ["VIN"], ["XRPD"] + ["XRP"] * 48, {"RP": "bottom"},
-             (13, 25, 37)),
+        "g": ("VIN", True, [
+            ("mos", 1.0, 2.0, ["VBW"] + ["VIN", "DU"] * 3 + ["VIN", "GU"], ["XUPB"] + ["XWKP"] * 6 + ["XWGB"],
+             {"VBW": "bottom"}, (1, 3, 5, 7)),
+            ("mos", 0.5, 2.0, ["DU", "VIN"], ["XWDP"], {"DU": "bottom"}, ()),
+            ("mos", 0.5, 2.0, ["WE", "VG"] * 6 + ["WE"], ["XWFQ"] * 12, {"DU": "bottom"}, ()),
+            ("mos", 0.15, 2.0, ["WE", "VIN"] * 3 + ["WE"], ["XWEN"] * 6, {"CXB": "bottom"}, ()),
             ("mos", 0.15, 1.0, ["CX", "VIN", "KX"], ["XMUX", "XMUY"], {"EN": "bottom"}, ()),
             ("mos", 1.0, 0.42, ["CXB", "VIN", "KXB"], ["XCIP", "XKIP"], {"CX": "top", "KX": "bottom"}, ())]),
     }
@@ -665,44 +668,47 @@ def br_fast_path():
 
     # join the rows on trunks right of every row they pass
     # VBU and VBG carry only the string current, tens of nA, and a few fF of wiring on them took
-    # much of the boost in the extracted bench. Their devices end rows f and g, and the nets of
+    # much of the boost in the extracted bench. Their devices end rows e and f, and the nets of
     # those two rows get trunks right beside them, VBG and VBU first.
     seen = {}
     for row, net in blk.tracks:
         seen.setdefault(net, set()).add(row)
     crossing = [net for net, rows_of in seen.items() if len(rows_of) > 1]
-    string = [net for net in crossing if seen[net] <= {"f", "g"}]
+    string = [net for net in crossing if seen[net] <= {"e", "f"}]
     string.sort(key=lambda net: net not in ("VBG", "VBU"))
-    upper = [net for net in crossing if net not in string and seen[net] <= {"f", "g", "h", "cap"}]
-    x_string = add_trunks(blk, max(ends["f"], ends["g"]) + 1.0, string)
-    x_upper = add_trunks(blk, max(ends["h"] + 1.0, x_string + 0.3), upper)
+    upper = [net for net in crossing if net not in string and seen[net] <= {"e", "f", "g", "cap"}]
+    x_string = add_trunks(blk, max(ends["e"], ends["f"]) + 1.0, string)
+    x_upper = add_trunks(blk, max(ends["g"] + 1.0, x_string + 0.3), upper)
     x_right = add_trunks(blk, max(max(ends.values()) + 1.0, x_upper + 0.3),
                          [net for net in crossing if net not in string + upper])
 
-    # place the capacitor over a VOUT met3 plate above the tracks
-    # Nothing but the plate lies under the capm, which must not straddle any lower layer.
+    # place both capacitors over one VOUT met3 plate above the tracks
+    # Nothing but the plate lies under a capm, which must not straddle any lower layer.
     y_plate = top + 1.5
-    size = 24.0
-    mim(blk, 1.0, y_plate + 1.0, size, size)
-    pad_x = 1.0 + size / 2 - 0.5
-    gd_y = blk.tracks[("cap", "GD")][0]
-    via2_pad(blk, pad_x, gd_y)
-    blk.tracks[("cap", "GD")][1].append(pad_x)
-    blk.box("met4", pad_x + 0.1, gd_y, pad_x + 1.1, y_plate + 2.0)
-    plate_x2 = size + 2.0
-    blk.box("met3", 0.0, y_plate, plate_x2, y_plate + size + 2.0)
+    # Each pad sits left of its trunk because a track is only drawn rightwards to its trunk.
+    caps = {"GD": (1.0, 24.0), "GU": (27.0, 42.0)}
+    for net, (x1, size) in caps.items():
+        mim(blk, x1, y_plate + 1.0, size, size)
+        pad_x = min(x1 + size / 2, blk.trunks[net]) - 0.5
+        pad_y = blk.tracks[("cap", net)][0]
+        via2_pad(blk, pad_x, pad_y)
+        blk.tracks[("cap", net)][1].append(pad_x)
+        blk.box("met4", pad_x + 0.1, pad_y, pad_x + 1.1, y_plate + 2.0)
+    plate_x2 = max(x1 + size for x1, size in caps.values()) + 1.0
+    plate_y2 = y_plate + 1.0 + max(size for _, size in caps.values()) + 1.0
+    blk.box("met3", 0.0, y_plate, plate_x2, plate_y2)
 
     # tie the plate down to the VOUT track along the left edge, clear of the string
-    vout_y = blk.tracks[("f", "VOUT")][0]
+    vout_y = blk.tracks[("e", "VOUT")][0]
     strap_x = 0.3
     blk.box("met3", strap_x - 0.3, vout_y - 0.3, strap_x + 0.3, y_plate + 0.5)
     blk.box("via2", strap_x - VIA2 / 2, vout_y - VIA2 / 2, strap_x + VIA2 / 2, vout_y + VIA2 / 2)
 
-    # XFP and XRP are netlisted as copies, so give their junctions per finger
-    for name, copies in (("XFP", 8), ("XRP", 48)):
+    # XFP and XWKP are netlisted as copies, so give their junctions per finger
+    for name, copies in (("XFP", 8), ("XWKP", 6)):
         junctions[name] = {k: [v / copies for v in junctions[name][k]] for k in "ds"}
 
-    finish_tracks(blk, -0.8, x_right, ports)
+    finish_tracks(blk, -0.8, max(x_right, plate_x2), ports)
     label_ports(blk, ports, -0.6)
     report_junctions(junctions)
     return blk

@@ -49,10 +49,10 @@ module bombo_rail #(
   real gm_ratio;              // amplifier run: same, S per ampere of pass current
   real bias_charge;           // bias run: logistic rise of the sink limit after a gate step, A s
 
-  // fast path on load edges
-  real down_gain;             // load-edge detector run: gate current per V/s of falling VOUT - VIN
-  real down_threshold;        // load-edge detector run: threshold over the sink current at 0.1 mA
-  real down_charge;           // load-edge detector run: current times its delay to half, A s
+  // fast path on load edges, a boost of the amplifier's bias
+  real down_gain;             // load-edge run: sink limit added per V/s of falling VOUT
+  real down_threshold;        // load-edge run: threshold over the sink current at 0.1 mA
+  real down_charge;           // load-edge run: current times its delay to half, A s
   real up_gain;               // unload-edge detector run: gate current per V/s of rising VOUT
   real up_threshold;          // unload-edge detector run: threshold over the source current at 10 mA
   real up_charge;             // unload-edge detector run: current times its delay to half, A s
@@ -72,7 +72,6 @@ module bombo_rail #(
   real up_stored;
   real vin_last;
   real slope_out;
-  real slope_drop;
   logic ready;
   logic started;
 
@@ -159,7 +158,6 @@ module bombo_rail #(
     down_stored = 0.0;
     up_stored = 0.0;
     slope_out = 0.0;
-    slope_drop = 0.0;
     iq = iq_disabled;
     ready = 1'b1;
   end
@@ -232,28 +230,29 @@ module bombo_rail #(
       feedback = divider_ratio * vout;
 
       if (en) begin
-        // bias: the summing diode's node follows the sense current as a logistic
-        // IBIAS alone charges it from zero, so the rate never falls below the floor's.
-        sink_limit = sink_limit + dt * (sink_limit > sink_floor ? sink_limit : sink_floor)
-                     * (sink_floor + sink_ratio * ipass - sink_limit) / bias_charge;
-        tracked = (sink_limit - sink_floor) / sink_ratio;
-        if (tracked < 0.0) tracked = 0.0;
-
-        // amplifier, then the edge detectors on the last step's slopes
-        // The load-edge detector hangs from VIN, so it sees VOUT - VIN falling.
-        gate_current = amplifier_current(feedback - target, tracked);
-        // Each detector's node charges first and conducts once it holds its turn-on charge.
-        fast_down = down_gain * (-slope_drop) - down_threshold * sink_limit;
+        // load-edge boost on the last step's slope, added to the bias once the sensor holds its
+        // turn-on charge
+        fast_down = down_gain * (-slope_out) - down_threshold * sink_limit;
         if (fast_down <= 0.0) down_stored = 0.0;
         else if (down_stored < down_charge) down_stored = down_stored + fast_down * dt;
         if (down_stored < down_charge) fast_down = 0.0;
 
+        // bias: the summing diode's node follows the sense current and the boost as a logistic
+        // IBIAS alone charges it from zero, so the rate never falls below the floor's.
+        sink_limit = sink_limit + dt * (sink_limit > sink_floor ? sink_limit : sink_floor)
+                     * (sink_floor + sink_ratio * ipass + fast_down - sink_limit) / bias_charge;
+        tracked = (sink_limit - sink_floor) / sink_ratio;
+        if (tracked < 0.0) tracked = 0.0;
+
+        // amplifier, then the unload-edge pull-up on the last step's slope
+        // The pull-up's node charges first and conducts once it holds its turn-on charge.
+        gate_current = amplifier_current(feedback - target, tracked);
         fast_up = up_gain * slope_out - up_threshold * (source_floor + source_ratio * tracked);
         if (fast_up <= 0.0) up_stored = 0.0;
         else if (up_stored < up_charge) up_stored = up_stored + fast_up * dt;
         if (up_stored < up_charge) fast_up = 0.0;
 
-        gate_current = gate_current - fast_down + fast_up;
+        gate_current = gate_current + fast_up;
       end else begin
         sink_limit = 0.0;
         down_stored = 0.0;
@@ -283,7 +282,6 @@ module bombo_rail #(
       if (vout < 0.0) vout = 0.0;
 
       slope_out = dvout;
-      slope_drop = dvout - dvin;
       vin_last = vin;
       // input current less the load
       iq = en ? iq_floor + iq_ratio * ipass + ipass - iload : iq_disabled;
