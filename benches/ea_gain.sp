@@ -9,7 +9,7 @@ VIN vin 0 {vdd}
 VEN en 0 {vdd}
 IB vin ibias 1u
 VSENSE vsense 0 1.4
-XSM vin 0 en ibias vin vsense vbp vbn vcp vcn vin br_sense_mirror
+XSM vin 0 en ibias vin vsense vbp vbn vcp vcn vin fi br_sense_mirror
 
 * amplifier, REF at the reference voltage
 VREF ref 0 0.7

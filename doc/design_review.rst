@@ -498,3 +498,198 @@ kit.
        sink's floor units carry nothing then.
      - Rows ``off_margin`` and ``startup_time`` (function deck), and
        ``startup_step``.
+
+One fast path
+-------------
+
+A review of the light-load revision's waveforms, with the core extracted at
+tt, ss_cold and ff_hot and both inputs, found the cases R1 to R6. Revision 6
+of the plan, one fast path designed as a loop, was read by a reviewer who had
+only the specification and the plan (V1 to V5). The circuit built from it was
+then given with the specification to two further reviewers, one after the
+other, who had no part in it and ran the schematic through ``signoff sim``
+(W1 to W4 on its first form, X1 to X4 on the form that answered them). Rows
+named below are the project's own in ``signoff/regulator.toml``, so the
+crossings configuration runs them too, except those of the model in
+``signoff/bombo_rail.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The output chatters at about 14 MHz for about 0.5 us after every
+       load edge into 100 pF, about ±100 mV around its recovery. Ringing
+       ratios of 1.14 to 2.90 from 0.1 mA and 1.71 to 3.63 from 0 mA. The
+       load-edge detector is a relay, a keeper and a gain of sixteen into
+       the gate, in a loop with delay.
+     - Serious
+     - br_fast_path drives no current into the gate on a load edge. Its
+       slope sensor raises the amplifier's bias through the summing node,
+       so the amplifier decides the gate's direction (V1).
+     - The ringing rows ``ringing_load``, ``ringing_unload``,
+       ``cl_ringing_*``, ``zero_ringing_*`` and ``zero_cl_ringing_*`` at
+       10, 100 and 470 pF from 0 and 0.1 mA, at most 1.5. The planted
+       fault ``boost_sixteen`` must fail ``zero_ringing_load``.
+   * - R2
+     - Margins spent on locked rows: model error 24.2% against 25%,
+       start-up 88.5 us (94.4 us at a crossing) against 100 us, rejection
+       at 10 kHz and 10 mA 36.95 dB against 35 dB, gain margin 10.1 dB at
+       a crossing with 470 pF, folding nodes 3 mV above 4 kT/q.
+     - Serious
+     - The unload pull-up's threshold at the floor is raised (X2), which
+       gives back most of the start-up time. The other margins are held
+       by target rows and stand as the README gives them.
+     - Rows ``model_target`` (15%), ``startup_target`` (50 us),
+       ``psrr_target`` (40 dB) and ``sink_margin_target`` (20 mV), binding
+       once met, or in ``signoff/pending`` with their figures.
+   * - R3
+     - Row P3 of this table named a planted fault, ``sink_on_hold_node``,
+       that does not exist.
+     - Minor
+     - P3 now says that no planted fault targets the hold and the sink.
+     - This table.
+   * - R4
+     - The README gave a CI time from an older commit.
+     - Minor
+     - ``.ci/run`` prints its wall time and the CPU time of its children,
+       and the README quotes both with the run behind them.
+     - ``.ci/run``.
+   * - R5
+     - At ss_cold several mismatch samples of the accuracy deck reach their
+       operating point only through gmin or source stepping, and one
+       through the transient fallback, which can leave a latch or a
+       detector in a false state.
+     - Minor
+     - ``benches/operating_points.py`` counts, after each run of the
+       accuracy deck, the points that needed stepping (``op_stepped``) and
+       those that fell back to a transient (``op_fallbacks``). It is
+       tested in ``tests/run_operating_point_check.py``.
+     - Row ``op_fallbacks``, zero in every sample at every corner.
+   * - R6
+     - 0 to 10 mA and back with 1 us edges into 10 pF: 415 mV undershoot
+       (ff_hot, 1.95 V), 388 mV overshoot (ss_cold), and 324 mV low 3 us
+       after the unload edge.
+     - Serious
+     - None that meets the rows. The first dip from 0 mA comes before any
+       path acts (V2), and none found acts within 25 ns (design notes).
+       The README gives the figures of the circuit as built.
+     - Rows ``zero_cl_undershoot``, ``zero_cl_overshoot``,
+       ``zero_cl_settling_load`` and ``zero_cl_settling_unload``, in
+       ``signoff/pending`` where they miss.
+   * - V1
+     - The fast path's loop gain left out Cc's second plate. Above the Rz
+       corner the injected current flows through Rz into VOUT, so the
+       return ratio is near K.C_d.(1 + gm.Rz)/C_L: 5.2 at 0.1 mA and
+       10 pF, 14.7 at 10 mA and 10 pF.
+     - Serious
+     - No current enters the gate on a load edge. The unload pull-up does
+       enter the gate, but it lowers the pass current and gm.Rz with it.
+     - The ringing rows.
+   * - V2
+     - A path that acts in 60 ns is too late for 10 pF. From 0 mA the
+       first trough comes about 35 ns after the edge.
+     - Serious
+     - None found within the quiescent target. The sensor's node and the
+       summing node add about 80 ns (X1).
+     - Rows ``zero_cl_undershoot`` at 10 pF, in ``signoff/pending``.
+   * - V3
+     - A ringing limit of 1.5 counts small ripple and can fail a clean
+       circuit.
+     - Minor
+     - Only swings above 5 mV count, and the window runs until the output
+       stays within 10 mV, 5 us at most. The measurement is tested with a
+       single dip, a known overshoot, chatter, ripple, unequal edges in
+       both orders and refused inputs.
+     - ``tests/run_ringing_check.py`` and the ringing rows.
+   * - V4
+     - A dynamic bias cuts the no-load margin at 470 pF while it lasts. A
+       ten times boost moves the no-load crossover above the output pole.
+     - Serious
+     - Only the load edge boosts the bias, and on a load edge the pass
+       current rises with it. The unload edge has no boost (W1).
+     - ``zero_ringing_*`` and ``zero_cl_ringing_*`` at 470 pF. The bench
+       ``loop_edge`` holds 4 uA on the sensor and prints the boosted loop's
+       margins, judged by the stretch row ``edge_phase_margin``.
+   * - V5
+     - Rejection at 10 kHz at 0 and 0.1 mA had fallen to 13.4 to 19.2 dB.
+     - Minor
+     - None in the circuit. 20 dB needs a no-load crossover above the
+       470 pF output pole.
+     - Row ``psrr_light`` at 13 dB and stretch row ``psrr_light_stretch``
+       at 20 dB.
+   * - W1
+     - The first form also boosted the bias on a rising output, through 48
+       copies behind a limiter whose gate sat on VBN. The limiter's current
+       rises with the boost it should cap, so it limited nothing. With 1 uA
+       pushed into the sensor at no load the input current rose from 19.3
+       to 214 uA, and the 10 to 0.1 mA edge with 470 pF rebounded 60 to
+       71 mV below its level and settled in 5.4 to 6.5 us at every corner.
+     - Serious
+     - The rising-output boost was removed. The light-load revision's
+       unload pull-up, with its bias on a node of its own, takes the unload
+       edge.
+     - Rows ``cl_settling_unload`` and ``cl_ringing_unload``.
+   * - W2
+     - Overshoot of the first form at ff_hot: 252 to 262 mV with 100 pF
+       against the 250 mV target, 309 mV with 10 pF against 300 mV, and
+       316 mV from 0 mA.
+     - Serious
+     - The unload pull-up (W1). The schematic gives 181 to 195 mV with
+       100 pF and 204 mV with 10 pF from 0.1 mA at ff_hot.
+     - Rows ``overshoot_target``, ``cl_overshoot``, ``zero_overshoot``.
+   * - W3
+     - Undershoot from 0 mA rose from 271 mV (schematic) to 420 mV at
+       ff_hot, and the step 3 us after start-up to 425 mV.
+     - Serious
+     - None kept. Injecting the boost straight into the amplifier's tail
+       and folding nodes gave 375 to 409 mV (design notes).
+     - Rows ``zero_undershoot``, ``zero_undershoot_target`` and
+       ``startup_step``, in ``signoff/pending`` with their figures.
+   * - W4
+     - Phase margin with 470 pF at no load, ff_hot, 1.95 V: 45.5 degrees
+       nominal, and 42.5 to 48.2 over five mismatch samples.
+     - Minor
+     - Removing the rising boost (W1) took the nominal margin to 47.8
+       degrees on the schematic. The row is judged without mismatch.
+     - Row ``cl_phase_margin``.
+   * - X1
+     - The load-edge boost arrives after the undershoot from 0 mA. At
+       ff_hot, 1.95 V and 100 pF the output had fallen 343 mV 80 ns into
+       the edge while VBN had moved 11 mV. VBN carries about 2,765 um2 of
+       gate.
+     - Serious
+     - None kept (W3).
+     - Rows ``zero_undershoot`` and ``startup_step``.
+   * - X2
+     - The unload pull-up acts during start-up: its threshold at the floor,
+       0.025 V/us, is below the output's 0.05 V/us. Start-up took 61 us at
+       ss, -40 C with the passives high against the 50 us target, and 42.8
+       to 64.5 us over five samples at ss_cold.
+     - Serious
+     - A quarter of a floor unit (XUNF) is added to the pull-up's bias, so
+       its threshold at the floor is about 0.057 V/us. Start-up is 31 to
+       41 us on the schematic at the three corners and that crossing.
+     - Rows ``startup_target`` and ``startup_time`` in both
+       configurations.
+   * - X3
+     - Steps from 0 mA with 10 and 470 pF miss rows that ``signoff/pending``
+       did not list (overshoot 309 to 328 mV with 10 pF, undershoot 345 to
+       440 mV, 15.5 to 16 us of unload settling with 470 pF at ff_hot).
+     - Serious
+     - The rows stand in ``signoff/pending`` with their figures from the
+       sign-off run.
+     - Rows ``zero_cl_*``.
+   * - X4
+     - ``loop_edge`` held 2 uA on the sensor, less than a real edge draws
+       (3.7 uA from 0.1 mA with 100 pF, 6.4 uA from 0 mA).
+     - Minor
+     - The bench holds 4 uA. Its margins are printed and judged by a
+       stretch row, because the boosted state with a steady load does not
+       occur during a real edge.
+     - Stretch row ``edge_phase_margin``.

@@ -250,11 +250,41 @@ def zero_load_step():
     finish(figure, "zero_load_step.png")
 
 
+def capacitance_steps():
+    """Steps from 0 and 0.1 mA at 10, 100 and 470 pF, fast corner, low input."""
+    figure, (load_axes, unload_axes) = plt.subplots(1, 2, figsize=(6.4, 4.0), sharey=True,
+                                                    layout="constrained")
+    edges = ((load_axes, 39.8e-6, 43e-6, "Load edge at 40 us"),
+             (unload_axes, 60.8e-6, 67e-6, "Unload edge at 61 us"))
+    colors = {"10p": "tab:green", "100p": "tab:blue", "470p": "tab:purple"}
+    styles = {"0": "-", "0.1m": "--"}
+    for load_cap, color in colors.items():
+        for low, style in styles.items():
+            folder = run_bench("step", "ff_hot", "1.7", (("cl", load_cap), ("low", low)))
+            times, vout = read_columns(folder / "step_vout", 2)
+            for axes, start, end, _ in edges:
+                times_in, vout_in = window(times, vout, start, end)
+                axes.plot([seconds * 1e6 for seconds in times_in], vout_in, color=color,
+                          linestyle=style)
+    for axes, start, end, title in edges:
+        axes.set_xlim(start * 1e6, end * 1e6)
+        axes.set_xlabel("Time (us)")
+        axes.set_title(title)
+    load_axes.set_ylabel("VOUT (V)")
+    handles = [Line2D([], [], color=color, label=load_cap.replace("p", " pF"))
+               for load_cap, color in colors.items()]
+    handles += [Line2D([], [], color="0.4", linestyle="-", label="from 0 mA"),
+                Line2D([], [], color="0.4", linestyle="--", label="from 0.1 mA")]
+    unload_axes.legend(handles=handles, loc="lower right", fontsize=7)
+    figure.suptitle("Load steps to 10 mA and back at ff_hot, VIN 1.7 V", fontsize=9)
+    finish(figure, "capacitance_steps.png")
+
+
 def psrr(supplies):
     """Supply rejection at full load over frequency at every corner."""
     figure, axes = plt.subplots(figsize=(6.4, 4.0), layout="constrained")
     for corner in CORNERS:
-        folder = run_bench("psrr", corner, supplies[corner])
+        folder = run_bench("psrr", corner, supplies[corner], (("load", "10m"),))
         frequency, vout_db = read_columns(folder / "psrr_vout", 2)
         axes.semilogx(frequency, [-value for value in vout_db], color=COLORS[corner],
                       label=f"{corner}, VIN {supplies[corner]} V")
@@ -299,12 +329,13 @@ def main():
         load_step()
         loop_gain(supplies)
         zero_load_step()
+        capacitance_steps()
         psrr(supplies)
         startup(supplies)
     except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: FAILED: {error}", file=sys.stderr)
         return 1
-    say(f"six curves written in {monotonic() - start:.0f} s")
+    say(f"seven curves written in {monotonic() - start:.0f} s")
     return 0
 
 

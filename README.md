@@ -1,10 +1,10 @@
 # bombo-rail
 
-bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 10 to 470 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. A sense finger beside the pass device copies its current at 1:500, and that copy adds to a floor of two thirds of IBIAS, so the amplifier's tail idles at 0.9 uA at no load and its bias grows about 30 times at full load (load-tracking adaptive bias). Two edge detectors, off at rest, pull the pass gate down or up while the output falls or rises fast, so a 0.1 to 10 mA load edge costs less than 250 mV at every corner. After an unload edge to no load, cut-off detectors hold the pass gate near its no-load value and switch a 10 uA sink onto the output, and a slew boost raises the amplifier's bias while the output is more than about 20 mV high.
+bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 10 to 470 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. A sense finger beside the pass device copies its current at 1:500, and that copy adds to a floor of two thirds of IBIAS, so the amplifier's tail idles at 0.9 uA at no load and its bias grows about 30 times at full load (load-tracking adaptive bias). One fast path (br_fast_path) acts on load edges. While the output falls fast, a capacitive slope sensor raises the amplifier's bias, so the amplifier itself pulls the gate down and no second path drives the gate, and the output does not ring. While the output rises fast, a pull-up on the pass gate helps the amplifier, and after an unload edge to no load, cut-off detectors hold the pass gate near its no-load value and switch a 10 uA sink onto the output. A slew boost raises the amplifier's bias while the output is more than about 20 mV high.
 
-The error amplifier, the sense mirror, the divider and the slew boost are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
+The error amplifier, the sense mirror, the fast path, the divider and the slew boost are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
 
-For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog model of the regulator with ports vin, iload, en, vout and iq. It follows the output against load, input, enable and time through two nodes, the pass gate and the output, with the amplifier's bias-limited slew and the edge detectors. Its parameters come from block runs at each corner through the extracted netlist, and its undershoot on the 0.1 to 10 mA step lies within 25% of the transistors at every corner (24.2% at ff_hot). `doc/datasheet.md` gives the electrical characteristics, the accuracy budget, the main curves and the model's use and limits.
+For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog model of the regulator with ports vin, iload, en, vout and iq. It follows the output against load, input, enable and time through two nodes, the pass gate and the output, with the amplifier's bias-limited slew, the load-edge boost of its bias and the unload pull-up. Its parameters come from block runs at each corner through the extracted netlist, and its undershoot on the 0.1 to 10 mA step lies within 25% of the transistors at every corner (MODEL_FIGURE). `doc/datasheet.md` gives the electrical characteristics, the accuracy budget, the main curves and the model's use and limits.
 
 ```
  VIN ──────────┬──────────────────────┬─────────────────────┐
@@ -37,8 +37,9 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | Cell | Contents |
 |---|---|
 | br_error_amp | pfet_01v8_lvt input pair in two halves a side, PMOS tail, NMOS folding sinks at 1.5 times the tail, NMOS cascodes, cascoded PMOS mirror load |
-| br_sense_mirror | sense finger with its own source pin (VINS) and its drain held at VOUT, floor mirror (two thirds of IBIAS), summing diode for the floor and the sense current, bias legs for VBP, VCP and VCN (a cascode replica on a sink replica), enable inverter and shunts, the load-edge detector (a ground-referred string) and the unload-edge detector with their MIM capacitors, and the cut-off detectors with the gate hold and the output sink |
-| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 5.6 kOhm res_high_po, gate pull-up while disabled |
+| br_sense_mirror | sense finger with its own source pin (VINS) and its drain held at VOUT, floor mirror (two thirds of IBIAS, brought out as FI), summing diode for the floor and the sense current, bias legs for VBP, VCP and VCN (a cascode replica on a sink replica), enable inverter and shunts |
+| br_fast_path | load-edge boost: a 1.15 pF MIM into a ground-referred string, whose falling-side diode is copied eight times into the summing node VBN beside diode units that cancel the copies' standing current; unload pull-up: a 3.5 pF MIM into a diode, two copies against a keeper of six, mirrored twelve times onto the pass gate; cut-off detectors with the gate hold and the output sink |
+| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 4.4 kOhm res_high_po, gate pull-up while disabled |
 | br_divider | res_high_po divider of eight 16.75 kOhm units 1.41 um wide, interdigitated with end dummies; its ground pin is VSS because ngspice ties every net named GND to node 0 |
 | br_boost | slew boost: a pfet_01v8_lvt pair on FB and REF in its own n-well, a keeper, and a mirror that adds up to 0.7 I_B to the summing node while FB is more than about 10 mV above REF |
 
@@ -106,7 +107,7 @@ Two circuit faults in the main configuration, a third for the load-edge path and
 
 ## Layout
 
-`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the four GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block.
+`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the five GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block.
 
 | Block | Configuration | Area | Block row | Worst |
 |---|---|---|---|---|
@@ -124,7 +125,7 @@ You need the tools that the machine image provides: ngspice, Icarus Verilog, Ver
 | Command | What it does |
 |---|---|
 | `make test` | runs the measurement tests and `make model-test`, draws the core, prints `signoff/pending`, then `signoff run` whole on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or `ERROR` |
-| `make layout` | draws br_error_amp, br_sense_mirror, br_divider and br_boost into `build/gds/` |
+| `make layout` | draws br_error_amp, br_sense_mirror, br_fast_path, br_divider and br_boost into `build/gds/` |
 | `make sim` | start-up from EN and a 5 mA load at tt (`make sim CORNER=ff_hot` for another corner), printing its figures |
 | `make model-test` | runs the model's testbench in Verilator and in Icarus Verilog with each corner's parameters |
 | `make model-params` | reruns the model bench at each corner and writes `model/params/` |
@@ -139,24 +140,26 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 
 | Bench | Deck | Figures |
 |---|---|---|
-| accuracy | DC sweep of the load from 0 to 10 mA in 0.25 mA steps at 1.7, 1.8 and 1.95 V | vout_max_v, vout_min_v, idiv_min_ua, load_mv_per_ma, line_mv, cs_headroom_v, gate_margin_v, sink_margin_v, sense_ratio_0m25, sense_ratio_1m, sense_ratio_10m |
+| accuracy | DC sweep of the load from 0 to 10 mA in 0.25 mA steps at 1.7, 1.8 and 1.95 V; `benches/operating_points.py` then reads its log | vout_max_v, vout_min_v, idiv_min_ua, load_mv_per_ma, line_mv, cs_headroom_v, gate_margin_v, sink_margin_v, sense_ratio_0m25, sense_ratio_1m, sense_ratio_10m, op_stepped, op_fallbacks |
 | offset | DC at 0 and 10 mA | vos_mv, vos_noload_mv = V(FB) - V(REF) |
-| step | 0.1 to 10 mA and back, 1 us edges, 20 us at each level; parameters low (the low level) and cl (the load capacitance) | undershoot_mv, overshoot_mv, settle_load_us, settle_unload_us, rebound_load_mv, rebound_unload_mv |
+| step | 0.1 to 10 mA and back, 1 us edges, 20 us at each level; parameters low (the low level) and cl (the load capacitance) | undershoot_mv, overshoot_mv, settle_load_us, settle_unload_us, rebound_load_mv, rebound_unload_mv, ringing_load, ringing_unload |
 | loop | loop gain broken at FB by double injection, at 0, 10 uA, 100 uA, 1 mA, 3 mA and 10 mA; parameter cl | pm_deg, gm_db and ugf_khz for each load |
+| loop_edge | the loop deck with 4 uA held out of the fast path's sensing node, as a 3.5 V/us fall draws it | pm_deg, gm_db and ugf_khz for each load |
+| fast_path_slope | br_fast_path alone, the output ramped down and up at 1 V/us into a summing diode (its own configuration) | boost_fall_ua, boost_rise_ua |
 | startup_step | EN raised at no load; a second run starts a 0 to 10 mA edge 3 us after the first run's output entered its 2% window | entry_us, delay_us, undershoot_mv |
 | boost_dc | br_boost alone, FB swept about REF (its own configuration) | boost_on_ua, boost_off_na |
-| psrr | AC on VIN at 10 mA | psrr_10k_db, psrr_1m_db |
+| psrr | AC on VIN at 10 mA; parameter load | psrr_10k_db, psrr_1m_db |
 | iq | transient, enabled, no load | iq_ua, the current of the VIN source alone |
 | noise | .noise at 10 mA, 10 Hz to 100 kHz | vn_uvrms |
 | function | EN held low, then raised, then a 5 mA load | vout_v, start_us, peak_v, off_margin_v |
 | line | the input from 1.7 to 1.95 V and back in 1 us edges, at 0.1 and 10 mA | line_step_mv |
 | model | command bench `model/model_bench.py`: block runs write the model's parameters, then the transistors and the model take the 0.1 to 10 mA step at 1.7 V | model_undershoot_mv, transistor_undershoot_mv, undershoot_error_pct, model_overshoot_mv, transistor_overshoot_mv |
 
-Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The rebound is how far the output passes its level before the load edge while loaded, or falls below its loaded level after the unload edge, so ringing shows. The accuracy and offset decks give the operating point a guess (VOUT 1.4 V, FB 0.7 V), because under the sign-off's HSPICE-compatible mode every sweep point is solved afresh and without it each went through gmin stepping. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
+Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The ringing ratio is the output's total travel over that window (5 us at most), counting only swings larger than 5 mV, divided by the travel of one dip and its return, so a clean dip reads 1. `op_stepped` counts the sweep points that needed gmin or source stepping and `op_fallbacks` those that fell back to a transient operating point, which can leave a detector in a false state. The rebound is how far the output passes its level before the load edge while loaded, or falls below its loaded level after the unload edge, so ringing shows. The accuracy and offset decks give the operating point a guess (VOUT 1.4 V, FB 0.7 V), because under the sign-off's HSPICE-compatible mode every sweep point is solved afresh and without it each went through gmin stepping. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
 
 ## Documents
 
 - `doc/datasheet.md` is the datasheet, with its curves drawn by `doc/plot_datasheet.py`.
 - `doc/design_review.rst` lists the cases that broke the plan, with their fixes and the rows that cover them.
 - `doc/design_notes.md` lists the design failures met while building, with their causes and fixes, and the area estimate of br_pass.
-- `doc/br_error_amp.png`, `doc/br_sense_mirror.png`, `doc/br_divider.png` and `doc/br_boost.png` are pictures of the drawn blocks, generated by `layout/picture.py`.
+- `doc/br_error_amp.png`, `doc/br_sense_mirror.png`, `doc/br_fast_path.png`, `doc/br_divider.png` and `doc/br_boost.png` are pictures of the drawn blocks, generated by `layout/picture.py`.

@@ -19,7 +19,7 @@ A real-number SystemVerilog model (`model/bombo_rail.sv`) stands in for the tran
                                                    └──────────┘
 ```
 
-The error amplifier is a folded cascode with a pfet_01v8_lvt input pair. The pass device is 500 fingers of pfet_01v8, 3.6/0.35 um, compensated by 11.6 pF of MIM capacitance in series with 5.6 kOhm. The divider is eight res_high_po units and halves the output. The slew boost (br_boost) is a small pfet_01v8_lvt pair on FB and REF that adds to the amplifier's bias.
+The error amplifier is a folded cascode with a pfet_01v8_lvt input pair. The pass device is 500 fingers of pfet_01v8, 3.6/0.35 um, compensated by 11.6 pF of MIM capacitance in series with 4.4 kOhm. The divider is eight res_high_po units and halves the output. The slew boost (br_boost) is a small pfet_01v8_lvt pair on FB and REF that adds to the amplifier's bias.
 
 ## Pins
 

@@ -131,18 +131,27 @@ The datasheet's step curves show the output chattering at 10 to 20 MHz for about
 
 ## One fast path in place of the edge detectors
 
-The load-edge detector of the light-load revision pulled the pass gate through a keeper and a gain of sixteen, and the output chattered at about 14 MHz after every load edge. Current injected into the pass gate flows through Rz into VOUT above the Rz corner, so that path's return ratio is near K.C_d.(1 + gm.Rz)/C_L and passes 1 from about 0.1 mA, and a keeper followed by a high gain makes it a relay. Any gate injection small enough to keep that ratio under 0.3 adds less than a tenth to Cc's own coupling, so the new block, br_fast_path, injects into the summing node VBN in place of the gate. The amplifier's tail and sinks rise together, the amplifier decides the gate's direction, and the main loop stays the only path to the gate. These attempts were made, each with `signoff sim signoff/bombo_rail.toml step --schematic --samples 0` over both inputs, 0 and 0.1 mA and 10, 100 and 470 pF (ringing ratios from the step deck's waveforms, by the same definition as the rows):
+The load-edge detector of the light-load revision pulled the pass gate through a keeper and a gain of sixteen, and the output chattered at about 14 MHz after every load edge. Current injected into the pass gate flows through Rz into VOUT above the Rz corner, so that path's return ratio is near K.C_d.(1 + gm.Rz)/C_L. It passes 1 from about 0.1 mA, and it grows as the pull-down raises the pass current, so a keeper followed by a high gain becomes a relay. Any gate injection small enough to keep that ratio under 0.3 adds less than a tenth to Cc's own coupling. The load-edge path of br_fast_path therefore injects into the summing node VBN in place of the gate: the amplifier's tail and sinks rise together, and the amplifier decides which way the gate moves. The unload-edge pull-up stays on the gate, because it lowers the pass current and gm.Rz with it, so its own loop weakens as it acts.
+
+These attempts were made, each with `signoff sim signoff/bombo_rail.toml step --schematic --samples 0` over both inputs, 0 and 0.1 mA and 10, 100 and 470 pF. The ringing ratios come from the step deck's waveforms, by the same definition as the rows.
 
 1. The old detectors moved unchanged into the new block: ratios of 2.6 to 7.5 on the load edge at tt.
 2. No fast path at all: every ratio at or below 1.41, but 225 to 285 mV of undershoot from 0.1 mA, 390 to 472 mV from 0 mA, and 13 to 20 us to settle after unloading to 0 mA with 100 and 470 pF (tt and ff_hot).
 3. The slope sensor (the ground-referred string at I_B/15) copied eight times into VBN for each direction, with the cut-off detectors, the gate hold and the output sink kept: ratios up to 2.30 after a load edge from 0 mA with 100 pF at ff_hot, and 256 to 266 mV of overshoot at ff_hot against the 250 mV target.
 4. Twenty-four copies for the rising output: overshoot 244 mV, ratios up to 1.74, but the quiescent current rose to 25.2 uA at tt and the phase margin with 470 pF at no load fell to 33.5 degrees at ff_hot, 1.95 V. The copies sit at 1.2 V of VSD against 0.4 V in their diodes, so channel-length modulation adds about a fifth of their standing current to I_B, and 32 copies raised the floor 1.6 times.
 5. Larger gains on either side (12, 16 or 24 copies on both, 48 on the rising side alone, or 5 falling against 24 rising) oscillated at 7 MHz at 10 mA with 470 pF, or rang after a load edge from 0 mA with 100 pF (ratios from 1.96 to 313 at ff_hot).
-6. The string at I_B/60 with the copies' standing current cancelled by diode units beside the summing diode: quiescent current 19.8 uA, ratios at most 1.42, but the overshoot was 254 to 268 mV at ff_hot with 100 pF and 322 mV with 10 pF at 1.95 V.
-7. The same with 48 rising copies capped at eight string units of I_B (XRL), so that the rising boost shrinks with the load, the circuit now built. Its figures with the core extracted are in the README.
+6. The string at I_B/60, with the copies' standing current cancelled by diode units beside the summing diode: quiescent current 19.8 uA and ratios at most 1.42, but 254 to 268 mV of overshoot at ff_hot with 100 pF and 322 mV with 10 pF at 1.95 V.
+7. Forty-eight rising copies behind a limiter on VBN: overshoot 252 to 262 mV at ff_hot. The review showed that the limiter's gate carries the boost that it was meant to cap, so it limited nothing, and the unload edge with 470 pF rang with a 60 to 71 mV rebound (design review, W1).
+8. The load-edge boost of (6) with the light-load revision's unload pull-up on the gate, its bias on a node of its own: ratios at most 1.47 at the three corners, overshoot 149 to 188 mV at ff_hot with 100 pF. This is the circuit now built, with the keeper and the floor share of the next two entries.
 
-The cap on the rising side answers the loop with 470 pF at no load: a boost while the output rises raises the no-load crossover above the output pole. The loop bench `loop_edge` draws a DC current from the sensing node, as a slope does, and shows that margin falling to about 22 degrees at ff_hot with 2 to 4 uA drawn (schematic). During a real load edge the pass current rises at the same time, and the step rows show no ringing.
+## Unload pull-up during start-up
+
+With four keeper units the unload pull-up's threshold at the floor bias, I_B/15 over 3.5 pF, is about 0.013 V/us, and the output rises at about 0.05 V/us during start-up, so the pull-up fought the amplifier and start-up took 61 to 66 us on the schematic (`signoff sim ... function --schematic`). Six keeper units gave 45 to 50 us, and 61 us at ss_cold with the passives high (crossings), and eight gave 36 to 42 us but 5.4 to 5.7 us of unload settling with 470 pF at ff_hot. The keeper is six units, and a quarter of a floor unit (XUNF) is added to the pull-up's bias, which raises its threshold at the floor to about 0.057 V/us and leaves it near 0.85 V/us at 10 mA. Start-up is 31 to 41 us over the three corners and that crossing on the schematic, and the quiescent current is 20.2 and 20.7 uA at tt (1.7 and 1.95 V).
 
 ## Steps from no load after the change
 
-From 10 uA the pass gate must move about 0.3 V, two decades at about 0.13 V each, before the pass device carries 1 mA, and a 10 mA/us edge into 100 pF needs that within about 70 ns. Cc couples 0.74 of the output's fall into the gate, so the output falls near 0.4 V unless another path supplies the gate's charge first. The bias node VBN carries about 16 pF of gate, so the fast path raises the amplifier's bias in about 80 ns, after the first dip. Undershoot from 0 mA is 420 mV at ff_hot with 100 pF on the schematic (attempt 7), against 320 mV for the relay that it replaces, whose chatter this revision removes. The rows for steps from 0 mA stay in `signoff/pending` with their figures.
+From 10 uA the pass gate must move about 0.3 V, two decades at about 0.13 V each, before the pass device carries 1 mA, and a 10 mA/us edge into 100 pF needs that within about 70 ns. Cc couples 0.74 of the output's fall into the gate, so the output falls near 0.4 V unless another path supplies the gate's charge first. The summing node VBN carries about 16 pF of gate, and a probe of the schematic at ff_hot showed VBN 11 mV up 80 ns into the edge, when the output had already fallen 343 mV (design review, X1). Injecting the boost straight into the amplifier's tail and folding nodes, through new ports on br_error_amp, lowered the undershoot from 0 mA at ff_hot only from 420 to 375 to 409 mV on the schematic, with ratios up to 1.62 at 10 pF, so the amplifier was not changed. The relay that this revision removes gave 320 mV with the core extracted. A gate path that acts within 25 ns needs the gain that rings (attempt 5 above), so the rows for steps from 0 mA stay in `signoff/pending` with their figures.
+
+## Model of the load-edge boost
+
+The model's load-edge path was a gate current with a gain, a threshold and a turn-on charge from a detector run with the amplifier at balance. The boost acts on the bias, so the run now holds the amplifier 0.3 V off balance and reads the growth of its sink limit. As a gate current the model read 16.1% at ff_hot on the schematic. As an addition to the bias's own logistic, without the sensor's turn-on charge, it read 21.6% at ff_hot with the core extracted (the model's dip too small), and with the charge 16.5% (too large), 11.6% at tt and 7.0% at ss_cold (`signoff sim signoff/bombo_rail.toml model` at each corner). Ramps twice as fast fit a gain near zero at ff_hot, which follows the circuit less, and were not kept. The model keeps the charge, so its undershoot errs high, and the 15% target stays in `signoff/pending`.
