@@ -4,7 +4,7 @@ bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 
 
 The error amplifier, the sense mirror, the fast path, the divider and the slew boost are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
 
-For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog model of the regulator with ports vin, iload, en, vout and iq. It follows the output against load, input, enable and time through two nodes, the pass gate and the output, with the amplifier's bias-limited slew, the load-edge boost of its bias and the unload pull-up. Its parameters come from block runs at each corner through the extracted netlist, and its undershoot on the 0.1 to 10 mA step lies within 25% of the transistors at every corner (MODEL_FIGURE). `doc/datasheet.md` gives the electrical characteristics, the accuracy budget, the main curves and the model's use and limits.
+For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog model of the regulator with ports vin, iload, en, vout and iq. It follows the output against load, input, enable and time through two nodes, the pass gate and the output, with the amplifier's bias-limited slew, the load-edge boost of its bias and the unload pull-up. Its parameters come from block runs at each corner through the extracted netlist, and its undershoot on the 0.1 to 10 mA step lies within 25% of the transistors at every corner (15.2% at ff_hot). `doc/datasheet.md` gives the electrical characteristics, the accuracy budget, the main curves and the model's use and limits.
 
 ```
  VIN ──────────┬──────────────────────┬─────────────────────┐
@@ -49,61 +49,65 @@ The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire c
 
 ## Results
 
-Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) within `.ci/run` on a clean clone. In it br_error_amp, br_sense_mirror, br_divider and br_boost are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
+Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) within `.ci/run` on a clean clone of commit c43ec81. In it br_error_amp, br_sense_mirror, br_fast_path, br_divider and br_boost are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4083 V | ss_cold, mean + 3 sigma | SR | met |
-| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3922 V | ff_hot, mean - 3 sigma | SR | met |
+| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4086 V | tt, mean + 3 sigma | SR | met |
+| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3911 V | ff_hot, mean - 3 sigma | SR | met |
 | Divider current | at least 8 uA | 8.70 uA | ff_hot | SR | met |
-| Load regulation | at most 1 mV/mA | 0.085 mV/mA | ff_hot | SR | met |
-| Offset sigma at 10 mA | at most 1.5 mV | 1.124 mV | tt, 30 samples | SR | met |
-| Offset sigma at no load | at most 1.5 mV | 1.095 mV | tt, 30 samples | SR | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 215.8 mV | ff_hot, 1.7 V | SR | met |
-| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 139.2 mV | ff_hot, 1.7 V | SR | met |
-| Settling after the load edge, 10 mV | at most 5 us | 1.43 us | ff_hot, 1.7 V | SR | met |
-| Settling after the unload edge, 10 mV | at most 5 us | 3.33 us | ff_hot, 1.7 V | SR | met |
-| Rebound past the level before an edge, 0.1 mA (design row) | at most 50 mV | 2.2 mV | ss_cold, 1.95 V | SR | met |
-| Phase margin, 0 to 10 mA | at least 45 deg | 74.3 deg | tt, 1.95 V | SR | met |
-| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 20.9 dB | ss_cold, 1.95 V | SR | met |
+| Load regulation | at most 1 mV/mA | 0.069 mV/mA | ff_hot | SR | met |
+| Offset sigma at 10 mA | at most 1.5 mV | 1.116 mV | tt, 30 samples | SR | met |
+| Offset sigma at no load | at most 1.5 mV | 1.092 mV | tt, 30 samples | SR | met |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 240.7 mV | ff_hot, 1.7 V | SR | met |
+| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 193.0 mV | ff_hot, 1.7 V | SR | met |
+| Settling after the load edge, 10 mV | at most 5 us | 1.39 us | ff_hot, 1.7 V | SR | met |
+| Settling after the unload edge, 10 mV | at most 5 us | 3.73 us | ff_hot, 1.7 V | SR | met |
+| Rebound past the level before an edge, 0.1 mA (design row) | at most 50 mV | 1.1 mV | ff_hot, 1.7 V | SR | met |
+| Phase margin, 0 to 10 mA | at least 45 deg | 72.8 deg | ff_hot, 1.95 V | SR | met |
+| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 23.1 dB | ss_cold, 1.95 V | SR | met |
 | Supply rejection at 10 kHz, 10 mA | at least 35 dB | 37.0 dB | ff_hot, 1.7 V | SR | met |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 1.7 dB | ff_hot, 1.7 V | SR | missed |
-| Quiescent current, no load | at most 25 uA (design target 21 uA) | 20.2 uA | tt, 1.95 V | SR | met |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.3 uVrms | ff_hot | SR | met |
-| Output after start-up and 5 mA | 1.372 to 1.428 V | 1.3998 V | ff_hot | SR | met |
-| Start-up time from EN | at most 100 us | 88.5 us | ff_hot | SR | met |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 0.7 dB | ff_hot, 1.7 V | SR | missed |
+| Quiescent current, no load | at most 25 uA (design target 21 uA) | 20.7 uA | tt, 1.95 V | SR | met |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.2 uVrms | ff_hot | SR | met |
+| Output after start-up and 5 mA | 1.372 to 1.428 V | 1.400 V | every corner | SR | met |
+| Start-up time from EN | at most 100 us | 37.0 us | ss_cold | SR | met |
 | Start-up peak | at most 1.7 V | 1.401 V | tt | SR | met |
-| Model undershoot against the transistors | at most 25% | 24.2% | ff_hot (model 268.1 mV, transistors 215.8 mV) | SR | met |
-| Transistor undershoot in the model bench (design row) | at most 250 mV | 215.8 mV | ff_hot, 1.7 V | SR | met |
-| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 186.7 mV | ss_cold, 0.1 mA | SR | met |
-| VIN minus the pair's common source | at least 0.15 V | 0.248 V | ss_cold | SR | met |
-| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.170 V | ss_cold | SR | met |
-| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.008 V | ff_hot | SR | met |
+| Model undershoot against the transistors | at most 25% | 15.2% | ff_hot (model 277.4 mV, transistors 240.7 mV) | SR | met |
+| Transistor undershoot in the model bench (design row) | at most 250 mV | 240.7 mV | ff_hot, 1.7 V | SR | met |
+| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 186.7 mV | ff_hot, 0.1 mA | SR | met |
+| VIN minus the pair's common source | at least 0.15 V | 0.250 V | ss_cold | SR | met |
+| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.171 V | ss_cold | SR | met |
+| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.009 V | ff_hot | SR | met |
 | Sense ratio at 10 mA | 0.75 to 1.25 | 0.996 | ss_cold | SR | met |
 | Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | SR | met |
+| Sweep points that fall back to a transient operating point (design row) | 0 | 0 | every sample at every corner | SR | met |
 
-These rows of the project's own hold the regulator at no load, with 10 pF and 470 pF, and right after start-up, at both inputs. The figures before the change come from `signoff sim` runs of the built circuit with the core extracted, one corner at a time.
+The rows below are the project's own for the one fast path: the ringing ratio after each load edge, the steps from no load with 10 pF and 470 pF, the design's targets on the margins of the specification's rows, and rejection at light load. The figures before come from the light-load revision (commit f5e918a), from runs of the step deck with `low` and `cl` as parameters and of the rejection deck with the load as a parameter, with the core extracted at the three corners and both inputs.
 
 | Row | Limit | Before | Now, worst | Where | Run | Status |
 |---|---|---|---|---|---|---|
-| Undershoot, 0 to 10 mA in 1 us | at most 300 mV (target 250 mV) | 341.0 mV | 319.8 mV | ff_hot, 1.95 V | SR | missed, pending |
-| Overshoot, 10 to 0 mA in 1 us | at most 300 mV (target 250 mV) | 213.3 mV | 175.1 mV | ff_hot, 1.7 V | SR | met |
-| Settling after the 0 to 10 mA edge | at most 5 us | 1.19 us | 1.46 us | ff_hot, 1.7 V | SR | met |
-| Settling after the 10 to 0 mA edge | at most 5 us | 8.15 us | 5.23 us | ff_hot, 1.7 V | SR | missed, pending |
-| Rebound past the level before an edge, 0 mA | at most 50 mV | | 17.9 mV | ss_cold, 1.95 V | SR | met |
-| Phase margin, 0 to 10 mA, 10 pF and 470 pF | at least 45 deg | 33.4 deg at 470 pF | 49.6 deg | tt, 470 pF, 1.95 V | SR | met |
-| Gain margin, the same | at least 10 dB | | 13.7 dB | ss_cold, 470 pF, 1.95 V | SR | met |
-| Phase margin with 1 nF (stretch) | at least 45 deg | 23.1 deg | 36.0 deg | tt, 1.95 V | SR | missed |
-| Undershoot and overshoot, 0.1 to 10 mA, 10 pF and 470 pF | at most 300 mV | | 210.8 mV | ff_hot, 470 pF, 1.7 V | SR | met |
-| Settling after the load edge, 10 pF and 470 pF | at most 5 us | | 1.43 us | ff_hot, 1.7 V | SR | met |
-| Settling after the unload edge, 10 pF and 470 pF | at most 5 us | 6.43 us at 1 nF | 5.65 us | ff_hot, 470 pF, 1.7 V | SR | missed, pending |
-| Undershoot of a 0 to 10 mA edge 3 us after the output enters its window | at most 300 mV | 451 mV | 313.8 mV | ff_hot, 1.7 V | SR | missed, pending |
+| Ringing ratio, 0.1 to 10 mA and back, 10, 100 and 470 pF | at most 1.5 | 1.14 to 2.90 | 1.26 | ff_hot, 10 pF, unload, 1.95 V | SR | met |
+| Ringing ratio, 0 to 10 mA and back, 100 and 470 pF | at most 1.5 | 1.71 to 3.63 | 1.21 | ff_hot, 470 pF, load edge, 1.95 V | SR | met |
+| Ringing ratio, 0 to 10 mA and back, 10 pF, load edge | at most 1.5 | | 1.34 | ff_hot, 1.95 V | SR | met |
+| Ringing ratio, 10 to 0 mA, 10 pF | at most 1.5 | | 1.82 | ss_cold, 1.95 V | SR | missed, pending |
+| Undershoot, 0 to 10 mA, 10 and 470 pF | at most 300 mV | 415 mV at 10 pF | 432.0 mV | ff_hot, 470 pF, 1.7 V | SR | missed, pending |
+| Overshoot, 10 to 0 mA, 10 and 470 pF | at most 300 mV | 388 mV at 10 pF | 438.1 mV | tt, 10 pF, 1.7 V | SR | missed, pending |
+| Settling after the 0 to 10 mA edge, 10 and 470 pF | at most 5 us | | 1.43 us | ff_hot, 10 pF, 1.7 V | SR | met |
+| Settling after the 10 to 0 mA edge, 10 and 470 pF | at most 5 us | | 15.5 us | ff_hot, 470 pF, 1.7 V | SR | missed, pending |
+| Model undershoot error (target) | at most 15% | 24.2% | 15.2% | ff_hot | SR | missed, pending |
+| Start-up time from EN (target) | at most 50 us | 88.5 us | 37.0 us | ss_cold | SR | met |
+| Rejection at 10 kHz and 10 mA (target) | at least 40 dB | 36.95 dB | 37.0 dB | ff_hot, 1.7 V | SR | missed, pending |
+| Folding nodes above 4 kT/q (target) | at least 20 mV | 8 mV | 8.8 mV | ff_hot | SR | missed, pending |
+| Rejection at 10 kHz, 0 and 0.1 mA | at least 13 dB (stretch 20 dB) | 13.4 to 19.2 dB | 14.6 dB | ff_hot, no load, 1.7 V | SR | met, stretch missed |
 
-The rows that miss stay in `signoff/pending` with their best figures, and doc/design_notes.md records at least three attempts for each. The rows from the gain margin down, the no-load offset, the rebound rows, the 250 mV step and line targets and the 21 uA quiescent target are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz and phase margin at 1 nF are stretch rows and gate nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection.
+The steps from no load at 100 pF stay unmet: undershoot 409.7 mV at ff_hot and 1.7 V (320 mV before), the same step 3 us after start-up 409.7 mV (314 mV before), and settling after unloading to no load 5.29 us at ss_cold and 1.7 V. Settling after the 10 to 0.1 mA edge with 470 pF takes 5.17 us at ff_hot, 1.95 V (5.65 us before). Overshoot from 0 mA at 100 pF is 225.9 mV and settling after the 0 to 10 mA edge 1.43 us, both met. Phase margin with 10 pF and 470 pF is at least 48.3 degrees and gain margin at least 16.4 dB, and with 1 nF the margin falls to 35.0 degrees (stretch row). The stretch row edge_phase_margin holds the loop with 4 uA drawn from the load-edge sensor, as a 3.5 V/us fall draws it, and finds no 45 degree margin at any corner, so the boosted state would not be stable if it lasted. It lasts only while the output falls, when the pass current rises with it, and the ringing rows show no ringing on any load edge into 100 pF.
 
-`signoff run signoff/crossings.toml` (CR) holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. There the worst figures are undershoot 215.6 mV from 0.1 mA and 323.2 mV from no load (ss, 105 C, 1.7 V), settling with 470 pF 6.03 us (the same), gain margin 10.1 dB with 470 pF (ss, -40 C, passives high, 1.95 V), supply rejection at 10 kHz 38.6 dB, folding nodes 3 mV above 4 kT/q (ff, -40 C) and start-up in 94.4 us (ss, -40 C, passives high). The rows that miss there are the same four, listed in `signoff/pending`.
+The rows that miss stay in `signoff/pending` with their figures, and `doc/design_notes.md` records the attempts for each. The rows from the gain margin down in the first table, the no-load offset, the rebound rows, the 250 mV step and line targets, the 21 uA quiescent target and every row of the second table are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz and phase margin at 1 nF are stretch rows and gate nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection.
 
-Two circuit faults in the main configuration, a third for the load-edge path and one layout fault are planted as patches that the sign-off applies to a copy. pair_standard_vt (the input pair as pfet_01v8) must fail cs_headroom, cc_one_unit (Cc as one MIM unit in place of four) must fail model_step_target, pulldown_thirty_two (the load-edge pull-down drawn with thirty-two fingers in place of eight) must fail rebound_load, and divider_tap_wrong_bar must fail the divider's LVS.
+`signoff run signoff/crossings.toml` (CR) holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. There the worst figures are undershoot 254.7 mV from 0.1 mA (ss, 105 C, 1.7 V, against the 250 mV target, missed) and 405.9 mV from no load (the same corner), gain margin 12.8 dB with 470 pF (ss, -40 C, passives high, 1.95 V, 7.4 dB with the former 5.6 kOhm Rz), phase margin 47.4 degrees with 470 pF, supply rejection at 10 kHz 38.5 dB, folding nodes 3 mV above 4 kT/q (ff, -40 C) and start-up in 43.6 us (ss, -40 C, passives high). The rows that miss there are listed in `signoff/pending` too.
+
+Three circuit faults and one layout fault are planted as patches that the sign-off applies to a copy. pair_standard_vt (the input pair as pfet_01v8) must fail cs_headroom, cc_one_unit (Cc as one MIM unit in place of four) must fail model_step_target, boost_sixteen (the load-edge boost drawn with sixteen copies of its sensor diode in place of eight) must fail zero_ringing_load, and divider_tap_wrong_bar must fail the divider's LVS. The first three fail their rows in SR, and the last fails LVS in the divider's own configuration.
 
 ## Layout
 
@@ -111,12 +115,13 @@ Two circuit faults in the main configuration, a third for the load-edge path and
 
 | Block | Configuration | Area | Block row | Worst |
 |---|---|---|---|---|
-| br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 57.3 dB |
-| br_sense_mirror | `signoff/br_sense_mirror.toml` | 16,303 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.996 |
+| br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 63.7 dB |
+| br_sense_mirror | `signoff/br_sense_mirror.toml` | 5,225 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.996 |
+| br_fast_path | `signoff/br_fast_path.toml` | 10,553 um2 | bias added to a summing diode while the output falls at 1 V/us, at least 10 uA | 19.8 uA |
 | br_divider | `signoff/br_divider.toml` | 1,813 um2 | ratio error at 3 sigma of 30 samples, within 0.4% | 0.125% |
 | br_boost | `signoff/br_boost.toml` | 1,127 um2 | added bias with FB 40 mV above REF, at least 0.1 uA; and at FB = REF, at most 1 nA | 0.221 uA; 0.010 nA |
 
-Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The boost's pair is a common-centroid quad in its own n-well on its common source. The sense mirror misses its 15,000 um2 stretch area, mostly for the 30 floor units of the output sink and the larger unload detector capacitor. The pass device, Cc and Rz are estimated at 5,800 to 8,800 um2 (doc/design_notes.md).
+Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The boost's pair is a common-centroid quad in its own n-well on its common source. The fast path holds the detectors and their two MIM capacitors (1.15 and 3.5 pF) that the sense mirror held before, so the sense mirror now meets its 15,000 um2 stretch area. The string's bias nodes in the fast path carry tens of nanoamperes, so their devices sit at the ends of their rows with short trunks: a few femtofarads of wiring there took much of the boost in the first drawing. The pass device, Cc and Rz are estimated at 5,800 to 8,800 um2 (doc/design_notes.md).
 
 ## Running
 

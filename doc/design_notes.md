@@ -127,7 +127,7 @@ The model bench's two-ramp fit of the load-edge detector found its response at 1
 
 ## Detector chatter on the load edge
 
-The datasheet's step curves show the output chattering at 10 to 20 MHz for about 0.5 us after a load edge, below its starting level, at ff_hot from 0.1 mA and at every corner from no load. The load-edge detector turns on and off as the output's slope crosses its threshold. The rebound rows look only above the starting level and do not see it. No change was made for it.
+The datasheet's step curves show the output chattering at 10 to 20 MHz for about 0.5 us after a load edge, below its starting level, at ff_hot from 0.1 mA and at every corner from no load. The load-edge detector turns on and off as the output's slope crosses its threshold. The rebound rows look only above the starting level and do not see it. The light-load revision made no change for it, and the next entry replaces the detector. The ringing rows now hold it at 1.5.
 
 ## One fast path in place of the edge detectors
 
@@ -146,7 +146,7 @@ These attempts were made, each with `signoff sim signoff/bombo_rail.toml step --
 
 ## Unload pull-up during start-up
 
-With four keeper units the unload pull-up's threshold at the floor bias, I_B/15 over 3.5 pF, is about 0.013 V/us, and the output rises at about 0.05 V/us during start-up, so the pull-up fought the amplifier and start-up took 61 to 66 us on the schematic (`signoff sim ... function --schematic`). Six keeper units gave 45 to 50 us, and 61 us at ss_cold with the passives high (crossings), and eight gave 36 to 42 us but 5.4 to 5.7 us of unload settling with 470 pF at ff_hot. The keeper is six units, and a quarter of a floor unit (XUNF) is added to the pull-up's bias, which raises its threshold at the floor to about 0.057 V/us and leaves it near 0.85 V/us at 10 mA. Start-up is 31 to 41 us over the three corners and that crossing on the schematic, and the quiescent current is 20.2 and 20.7 uA at tt (1.7 and 1.95 V).
+With four keeper units the unload pull-up's threshold at the floor bias, I_B/15 over 3.5 pF, is about 0.013 V/us, and the output rises at about 0.05 V/us during start-up, so the pull-up fought the amplifier and start-up took 61 to 66 us on the schematic (`signoff sim ... function --schematic`). Six keeper units gave 45 to 50 us, and 61 us at ss_cold with the passives high (crossings), and eight gave 36 to 42 us but 5.4 to 5.7 us of unload settling with 470 pF at ff_hot. The keeper is six units, and a quarter of a floor unit (XUNF) is added to the pull-up's bias, which raises its threshold at the floor to about 0.057 V/us and leaves it near 0.85 V/us at 10 mA. Start-up is 31 to 41 us over the three corners and that crossing on the schematic, and 33.7 to 37.0 us (43.6 us at that crossing) with the core extracted in the sign-off runs. The quiescent current is 20.2 and 20.7 uA at tt (1.7 and 1.95 V).
 
 ## Steps from no load after the change
 
@@ -155,3 +155,15 @@ From 10 uA the pass gate must move about 0.3 V, two decades at about 0.13 V each
 ## Model of the load-edge boost
 
 The model's load-edge path was a gate current with a gain, a threshold and a turn-on charge from a detector run with the amplifier at balance. The boost acts on the bias, so the run now holds the amplifier 0.3 V off balance and reads the growth of its sink limit. As a gate current the model read 16.1% at ff_hot on the schematic. As an addition to the bias's own logistic, without the sensor's turn-on charge, it read 21.6% at ff_hot with the core extracted (the model's dip too small), and with the charge 16.5% (too large), 11.6% at tt and 7.0% at ss_cold (`signoff sim signoff/bombo_rail.toml model` at each corner). Ramps twice as fast fit a gain near zero at ff_hot, which follows the circuit less, and were not kept. The model keeps the charge, so its undershoot errs high, and the 15% target stays in `signoff/pending`.
+
+## Gain margin with 470 pF at ss, -40 C
+
+The first sign-off run of this revision gave 7.4 dB of gain margin at 10 mA with 470 pF at ss, -40 C with the passives high and 1.95 V (`signoff run signoff/crossings.toml`), against 10 dB. The load-edge boost's copies take about 1 dB of it on the schematic (9.4 dB without them), and the rest is the pole pair of Rz and Cgs in the local loop through Cc. Rz of 4.9 kOhm gave 11.5 dB and 4.4 kOhm 13.5 dB on the schematic, with the no-load margin at 470 pF unchanged at 47.5 degrees at ff_hot (`signoff sim ... loop --schematic`). Rz is 4.4 kOhm, and the crossing now gives 12.8 dB with the core extracted.
+
+## Undershoot target at ss, 105 C
+
+The 0.1 to 10 mA step at ss, 105 C and 1.7 V reads 254.7 mV with the core extracted against the 250 mV target, met at 242 mV by the relay that this revision removes. On the schematic a sensor of 30 x 30 um gave 252.3 mV, ten copies 252.1 mV, and both 251.1 mV with a ringing ratio of 1.98 from no load at ff_hot (`signoff sim signoff/crossings.toml step --corner ss_hot_low`). The row stands in `signoff/pending` with its figure.
+
+## Unloading to no load into 10 pF
+
+From 10 mA to no load into 10 pF the output rises about 420 mV as the load reaches zero, because the pass current can't fall to the divider's in the edge's last 100 ns. The unload pull-up and the hold then leave the pass device off while the sink and the divider discharge 10 pF, and the output falls below 1.1 V before the gate returns. The ringing ratio reads 1.82 at ss_cold and 1.95 V with the core extracted (SR). On the schematic (`signoff sim ... step --at low=0 --at cl=10p --schematic`) the pull-up with twelve fingers reads 1.20 to 1.44 over the three corners, with eight fingers 1.15 to 1.71 and with six 1.10 to 1.76, worst at ff_hot each time, so a weaker pull-up trades ss_cold against ff_hot and was not taken. The row stands in `signoff/pending`.
