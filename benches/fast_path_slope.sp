@@ -14,8 +14,8 @@ RFL vin vbn 100meg
 VSUM vbn sd 0
 XNS sd vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=5 ad=8.7 as=18 pd=61.16 ps=122.4
 
-* floor diode for the hold and the output sink
-IFI vin fi 0.667u
+* floor diode for the hold and the output sink, IBIAS through three units as in the sense mirror
+IFI vin fi 1u
 XFI fi fi 0 0 sky130_fd_pr__nfet_01v8 w=12 l=5 ad=1.74 as=3.6 pd=12.58 ps=25.2
 
 * pass gate at its no-load value, behind the amplifier's output resistance

@@ -33,9 +33,9 @@ XFK VBN VBN GND GND sky130_fd_pr__nfet_01v8 w=8 l=5 ad=1.16 as=2.4 pd=8.58 ps=17
 * The pull-up lowers the pass current and with it gm.Rz, so its own loop weakens as it acts,
 * unlike a pull-down on the load edge, and it rings no edge (ringing rows). WGB idles I_B/15 in the
 * diode WGU, and six keeper units of the same size hold DU at VIN until twice that copy passes
-* them. XUNF adds a quarter of a floor unit to that unit, so the threshold stays above the
-* output's slope during start-up, about 0.05 V/us, where the bias is at its floor.
-* 3.5 pF puts the threshold, 2 (I_B/15 + I_F/12) over C, near 0.85 V/us at 10 mA and 0.057 V/us
+* them. XUNF adds a quarter of an FI unit, IBIAS/12, to that unit, so the threshold stays above
+* the output's slope during start-up, about 0.05 V/us, where the bias is at its floor.
+* 3.5 pF puts the threshold, 2 (I_B/15 + IBIAS/12) over C, near 0.85 V/us at 10 mA and 0.07 V/us
 * at the floor.
 * WGB and WKP hang on VBW, not VBP. On VBP the loop through the tail and the pass gate made every
 * point of a DC sweep fail Newton's method.
@@ -58,7 +58,7 @@ XWEN WE CXB VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=2.32 as=1.74 pd=18.32
 * cut-off detectors
 * Pass fingers on the pass gate hold CX and KX high against unit sinks on VBN while the pass device
 * carries more than its trip current: CX trips at 500/8 I_B/15 and KX at 500/12 2 I_B/15, about
-* 4 and 6 uA at no load, below the no-load current. KX trips first, so the output sink is fully on
+* 3 and 4 uA at no load with the two-thirds floor, below the no-load current. KX trips first, so the output sink is fully on
 * whenever the gate hold acts.
 XCRA CX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=1.044 pd=3.89 ps=7.78
 XCRB CX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=0.522 pd=3.89 ps=3.89

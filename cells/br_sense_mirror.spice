@@ -19,9 +19,10 @@ XMDN VBN ENB GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58
 * small: it carries only the bench current, never the sense current
 XMSW IBIAS EN FI GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
-* floor, half of IBIAS
-* The floor sets the amplifier's crossover at no load. Half of the bench current keeps 45 degrees
-* with 470 pF at no load, where the output pole is only gm over C_L.
+* floor, two thirds of IBIAS
+* IBIAS runs through three FI units and two copies feed FP. The floor sets the amplifier's
+* crossover at no load, and two thirds of the bench current keeps 45 degrees with 470 pF at no
+* load, where the output pole is only gm over C_L. The fast path takes its hold and sink from FI.
 XMFA FI FI GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=0.58 pd=8.58 ps=4.29
 XMFB FI FI GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMFC FI FI GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=1.2 pd=4.29 ps=8.6
@@ -32,9 +33,9 @@ XMPG VBN FP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.6 pd=4.58 ps=4.
 
 
 * summing diode, floor plus sense current
-* IBIAS lands here through the switch, so I_B = I_F + I_PASS/N with no extra leg
-* half a folding sink: the sinks carry 2 I_B and the tail 4/3 I_B, for b = 1.5 a and a 1.33 uA
-* floor that settles the unload step at ff_hot within 5 us
+* MPG brings the floor and MDB the sense current, so I_B = I_F + I_PASS/N with no extra leg
+* half a folding sink: the sinks carry 2 I_B and the tail 4/3 I_B, for b = 1.5 a and a tail of
+* 0.9 uA at the floor
 XMNS VBN VBN GND GND sky130_fd_pr__nfet_01v8 w=60 l=5 ad=8.7 as=18 pd=61.16 ps=122.4
 
 * sense finger, one more pass finger

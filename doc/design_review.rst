@@ -673,7 +673,7 @@ crossings configuration runs them too, except those of the model in
        to 64.5 us over five samples at ss_cold.
      - Serious
      - A quarter of a floor unit (XUNF) is added to the pull-up's bias, so
-       its threshold at the floor is about 0.057 V/us. Start-up is 31 to
+       its threshold at the floor is about 0.07 V/us. Start-up is 31 to
        41 us on the schematic at the three corners and that crossing.
      - Rows ``startup_target`` and ``startup_time`` in both
        configurations.

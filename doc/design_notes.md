@@ -146,11 +146,11 @@ These attempts were made, each with `signoff sim signoff/bombo_rail.toml step --
 
 ## Unload pull-up during start-up
 
-With four keeper units the unload pull-up's threshold at the floor bias, I_B/15 over 3.5 pF, is about 0.013 V/us, and the output rises at about 0.05 V/us during start-up, so the pull-up fought the amplifier and start-up took 61 to 66 us on the schematic (`signoff sim ... function --schematic`). Six keeper units gave 45 to 50 us, and 61 us at ss_cold with the passives high (crossings), and eight gave 36 to 42 us but 5.4 to 5.7 us of unload settling with 470 pF at ff_hot. The keeper is six units, and a quarter of a floor unit (XUNF) is added to the pull-up's bias, which raises its threshold at the floor to about 0.057 V/us and leaves it near 0.85 V/us at 10 mA. Start-up is 31 to 41 us over the three corners and that crossing on the schematic, and 33.7 to 37.0 us (43.6 us at that crossing) with the core extracted in the sign-off runs. The quiescent current is 20.2 and 20.7 uA at tt (1.7 and 1.95 V).
+With four keeper units the unload pull-up's threshold at the floor bias, I_B/15 over 3.5 pF, is about 0.013 V/us, and the output rises at about 0.05 V/us during start-up, so the pull-up fought the amplifier and start-up took 61 to 66 us on the schematic (`signoff sim ... function --schematic`). Six keeper units gave 45 to 50 us, and 61 us at ss_cold with the passives high (crossings), and eight gave 36 to 42 us but 5.4 to 5.7 us of unload settling with 470 pF at ff_hot. The keeper is six units, and a quarter of a floor unit (XUNF) is added to the pull-up's bias, which raises its threshold at the floor to about 0.07 V/us and leaves it near 0.85 V/us at 10 mA. Start-up is 31 to 41 us over the three corners and that crossing on the schematic, and 33.7 to 37.0 us (43.6 us at that crossing) with the core extracted in the sign-off runs. The quiescent current is 20.2 and 20.7 uA at tt (1.7 and 1.95 V).
 
 ## Steps from no load after the change
 
-From 10 uA the pass gate must move about 0.3 V, two decades at about 0.13 V each, before the pass device carries 1 mA, and a 10 mA/us edge into 100 pF needs that within about 70 ns. Cc couples 0.74 of the output's fall into the gate, so the output falls near 0.4 V unless another path supplies the gate's charge first. The summing node VBN carries about 16 pF of gate, and a probe of the schematic at ff_hot showed VBN 11 mV up 80 ns into the edge, when the output had already fallen 343 mV (design review, X1). Injecting the boost straight into the amplifier's tail and folding nodes, through new ports on br_error_amp, lowered the undershoot from 0 mA at ff_hot only from 420 to 375 to 409 mV on the schematic, with ratios up to 1.62 at 10 pF, so the amplifier was not changed. The relay that this revision removes gave 320 mV with the core extracted. A gate path that acts within 25 ns needs the gain that rings (attempt 5 above), so the rows for steps from 0 mA stay in `signoff/pending` with their figures.
+From 10 uA the pass gate must move about 0.3 V, two decades at about 0.13 V each, before the pass device carries 1 mA, and a 10 mA/us edge into 100 pF needs that within about 70 ns. Cc couples 0.74 of the output's fall into the gate, so the output falls near 0.4 V unless another path supplies the gate's charge first. The summing node VBN carries about 16 pF of gate, and a probe of the schematic at ff_hot showed VBN 11 mV up 80 ns into the edge, when the output had already fallen 343 mV (design review, X1). Injecting the boost straight into the amplifier's tail and folding nodes, through new ports on br_error_amp, lowered the undershoot from 0 mA at ff_hot only from 420 to 375 to 409 mV on the schematic (410 mV with the core extracted in the sign-off run, after the Rz change below), with ratios up to 1.62 at 10 pF, so the amplifier was not changed. The relay that this revision removes gave 320 mV with the core extracted. A gate path that acts within 25 ns needs the gain that rings (attempt 5 above), so the rows for steps from 0 mA stay in `signoff/pending` with their figures.
 
 ## Model of the load-edge boost
 
