@@ -117,7 +117,7 @@ Three circuit faults and one layout fault are planted as patches that the sign-o
 |---|---|---|---|---|
 | br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 63.7 dB |
 | br_sense_mirror | `signoff/br_sense_mirror.toml` | 5,225 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.996 |
-| br_fast_path | `signoff/br_fast_path.toml` | 10,553 um2 | bias added to a summing diode while the output falls at 1 V/us, at least 10 uA | 21.3 uA |
+| br_fast_path | `signoff/br_fast_path.toml` | 10,553 um2 | bias added to a summing diode while the output falls at 1 V/us, at least 10 uA | 21.3 uA (its run on commit 5f22d05, after the bench took FI at IBIAS) |
 | br_divider | `signoff/br_divider.toml` | 1,813 um2 | ratio error at 3 sigma of 30 samples, within 0.4% | 0.125% |
 | br_boost | `signoff/br_boost.toml` | 1,127 um2 | added bias with FB 40 mV above REF, at least 0.1 uA; and at FB = REF, at most 1 nA | 0.221 uA; 0.010 nA |
 
