@@ -12,7 +12,7 @@ IB vin ibias 1u
 RIB vin ibias 100meg
 
 * current meters on the measurement pins
-* Each 0 V source sits between a pin and the bench's rail: pass supply, sense finger, divider ground.
+* Each 0 V source sits between a pin and the bench's rail: pass supply, sense fingers, divider ground.
 VPASS vin vinp 0
 VSENSE vin vins 0
 VDIV gdv 0 0
@@ -85,9 +85,9 @@ foreach supply 1.7 1.8 1.95
   * sense ratio at 0.25, 1 and 10 mA
   let isns = i(vsense)
   let ipass = i(vpass)
-  let r01 = 500 * isns[1] / ipass[1]
-  let r1 = 500 * isns[4] / ipass[4]
-  let r10 = 500 * isns[40] / ipass[40]
+  let r01 = 250 * isns[1] / ipass[1]
+  let r1 = 250 * isns[4] / ipass[4]
+  let r10 = 250 * isns[40] / ipass[40]
   echo "sense_ratio_0m25 = $&r01"
   echo "sense_ratio_1m = $&r1"
   echo "sense_ratio_10m = $&r10"

@@ -3,7 +3,7 @@
 .param vdd=1.8
 
 * supplies and bias: the floor current only
-* The sense finger's gate sits at VIN and its drain at the regulated output, so it carries
+* The sense fingers' gate sits at VIN and their drain at the regulated output, so they carry
 * almost nothing and the amplifier runs on the 1 uA floor. Its source pin VINS goes to VIN.
 VIN vin 0 {vdd}
 VEN en 0 {vdd}

@@ -30,8 +30,8 @@ let isense = vsense#branch
 meas dc vg_10m find v(vg) when ipass=10m
 meas dc isense_10m find isense when ipass=10m
 
-* ratio at 10 mA, one sense finger against 500 pass fingers
-let sense_ratio_10m = 500 * isense_10m / 10m
+* ratio at 10 mA, two sense fingers against 500 pass fingers
+let sense_ratio_10m = 250 * isense_10m / 10m
 let i_sense_ua = isense_10m * 1e6
 echo "vg_10m = $&vg_10m"
 echo "sense_ratio_10m = $&sense_ratio_10m"

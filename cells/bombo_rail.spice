@@ -12,7 +12,7 @@ XCORE VIN GND EN VREF IBIAS VOUT FB FB VIN VIN GND bombo_rail_open
 
 * loop opened at FB, for loop-gain and current benches
 * FBA is the amplifier's input and FBD the divider's tap. VINP feeds the pass device, VINS the
-* sense finger and GDV is the divider's ground, so a bench can read each current at a source of its own.
+* sense fingers and GDV is the divider's ground, so a bench can read each current at a source of its own.
 .subckt bombo_rail_open VIN GND EN VREF IBIAS VOUT FBA FBD VINP VINS GDV
 XEA VIN GND VREF FBA VG VBP VBN VCP VCN br_error_amp
 XSM VIN GND EN IBIAS VG VOUT VBP VBN VCP VCN VINS FI br_sense_mirror

@@ -57,9 +57,10 @@ XWEN WE CXB VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=2.32 as=1.74 pd=18.32
 
 * cut-off detectors
 * Pass fingers on the pass gate hold CX and KX high against unit sinks on VBN while the pass device
-* carries more than its trip current: CX trips at 500/8 I_B/15 and KX at 500/12 2 I_B/15, about
-* 3 and 4 uA at no load with the two-thirds floor, below the no-load current. KX trips first, so the output sink is fully on
-* whenever the gate hold acts.
+* carries more than its trip current: CX trips at 500/8 I_B/15 and KX at 500/10 2 I_B/15, about
+* 3 and 5 uA at no load with the two-thirds floor, below the no-load current. KX trips first, so the output sink is fully on
+* whenever the gate hold acts. With twelve KX fingers the sink let go while the output was still
+* 70 mV high, and the output then dipped 10 mV below its level on the divider's current alone.
 XCRA CX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=1.044 pd=3.89 ps=7.78
 XCRB CX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=0.522 pd=3.89 ps=3.89
 XCRC CX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=0.522 pd=3.89 ps=3.89
@@ -78,9 +79,7 @@ XKRF KX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=1.08 pd=3.89
 XKRG KX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=1.08 pd=3.89 ps=7.8
 XKRH KX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=0.522 pd=3.89 ps=3.89
 XKRI KX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=0.522 pd=3.89 ps=3.89
-XKRJ KX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=0.522 pd=3.89 ps=3.89
-XKRK KX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=0.522 pd=3.89 ps=3.89
-XKRL KX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=1.044 pd=3.89 ps=7.78
+XKRJ KX VG VIN VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=0.522 as=1.044 pd=3.89 ps=7.78
 XKSA KX VBN GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XKSB KX VBN GND GND sky130_fd_pr__nfet_01v8 w=4 l=5 ad=0.58 as=1.2 pd=4.29 ps=8.6
 * detectors held idle while disabled, when the pass gate sits at VIN

@@ -38,9 +38,11 @@ XMPG VBN FP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.6 pd=4.58 ps=4.
 * 0.9 uA at the floor
 XMNS VBN VBN GND GND sky130_fd_pr__nfet_01v8 w=60 l=5 ad=8.7 as=18 pd=61.16 ps=122.4
 
-* sense finger, one more pass finger
+* sense finger pair, two more pass fingers
+* Two fingers against 500 give N = 250. At 500 the full-load bias left 37 dB of rejection at
+* 10 kHz, and the doubled Gm is paid for by a smaller Rz in br_pass.
 * Its source has a pin of its own so that a bench can read the sense current. The top level ties it to VIN.
-XMSE SNS VG VINS VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMSE SNS VG VINS VIN sky130_fd_pr__pfet_01v8 w=3.6 l=0.35 m=2 ad=0.522 as=1.044 pd=3.89 ps=7.78
 
 * sense drain held at VOUT
 * a common-gate pair at equal size; MDA carries I_B and MDB the sense current, equal near full load
@@ -51,7 +53,9 @@ XMNX VX VBN GND GND sky130_fd_pr__nfet_01v8 w=60 l=5 ad=8.7 as=18 pd=61.16 ps=12
 
 * VBP leg, tail copy
 * 4/3 I_B into a diode of the tail's size, so the tail gets 4/3 I_B
-XMPB VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=1 ad=5.8 as=11.9 pd=41.16 ps=82.38
+* Written as the four 10 um fingers that are drawn, because the VCN leg's 10 um sources copy it.
+* As one 40 um device it left the folding nodes 30 mV higher than the layout does.
+XMPB VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=1.45 as=2.9 pd=10.29 ps=20.58
 XMNB VBP VBN GND GND sky130_fd_pr__nfet_01v8 w=80 l=5 ad=11.6 as=23.6 pd=81.16 ps=162.36
 
 * VCP leg
@@ -61,14 +65,15 @@ XMPP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58
 XMNP VCP VBN GND GND sky130_fd_pr__nfet_01v8 w=40 l=5 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * VCN leg, a cascode replica on a sink replica
-* MNN runs at four times the output cascode's current density and MNR is a sink copy 1.2 times too
+* MNN runs at eight times the output cascode's current density and MNR is a sink copy 1.2 times too
 * strong for the 2/3 I_B of MPN and MPO, so MNR sits just below saturation and the folding nodes
 * follow the sinks' VDSAT. Once mismatch makes the source stronger than MNR, the stack takes VCN
 * near VIN, the folding nodes rise to the pair's common source, and the DC sweeps found the output
 * latched high. One 10/1 source with MNR 1.1 times strong did that in 4 of 30 samples at ff_hot.
 XMPN VCN VBP VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 ad=1.45 as=3 pd=10.29 ps=20.6
 XMPO VCN VBP VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
-XMNN VCN VCN NS GND sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* At four times the density the folding nodes sat only 3 to 9 mV above 4 kT/q with the layout.
+XMNN VCN VCN NS GND sky130_fd_pr__nfet_01v8 w=1.25 l=0.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMNR NS VBN GND GND sky130_fd_pr__nfet_01v8 w=48 l=5 ad=9.28 as=9.28 pd=65.16 ps=65.16
 
 .ends br_sense_mirror

@@ -534,7 +534,7 @@ def br_sense_mirror():
             ("mos", 0.15, 0.5, ["ENB", "GND"], ["XMEN"], {"EN": "bottom"}, ()),
             ("mos", 0.15, 2.0, ["GND", "IBIAS", "FI"], ["XMSH", "XMSW"], {"ENB": "bottom", "EN": "top"}, ()),
             ("mos", 0.15, 1.0, ["VCN", "GND", "VBN"], ["XMDC", "XMDN"], {"ENB": "bottom"}, ()),
-            ("mos", 0.25, 2.5, ["VCN", "NS"], ["XMNN"], {"VCN": "bottom"}, ()),
+            ("mos", 0.25, 1.25, ["VCN", "NS"], ["XMNN"], {"VCN": "bottom"}, ()),
             "tap",
             ("mos", 5.0, 4.0, ["FI", "GND", "FI", "GND", "FP", "GND"],
              ["XMFA", "XMFB", "XMFC", "XMFD", "XMFE"], {"FI": "bottom"}, (3,))]),
@@ -544,7 +544,7 @@ def br_sense_mirror():
             "tap",
             ("mos", 0.5, 10.0, ["VOUT", "VX"], ["XMDA"], {"VX": "bottom"}, ()),
             ("mos", 0.5, 10.0, ["SNS", "VBN"], ["XMDB"], {"VX": "bottom"}, ()),
-            ("mos", 0.35, 3.6, ["VINS", "SNS"], ["XMSE"], {"VG": "bottom"}, ()),
+            ("mos", 0.35, 3.6, ["VINS", "SNS", "VINS"], ["XMSE"] * 2, {"VG": "bottom"}, ()),
             "tap",
             ("mos", 0.15, 1.0, ["ENB", "VIN", "VBP"], ["XMEP", "XMUB"], {"EN": "bottom"}, ()),
             ("mos", 0.15, 1.0, ["VCP", "VIN"], ["XMUC"], {"EN": "bottom"}, ()),
@@ -581,7 +581,7 @@ def br_fast_path():
     junctions = {}
     holds = ["XHS" + s for s in "ABCDEFGHIJKL"]
     cx_fingers = ["XCR" + s for s in "ABCDEFGH"]
-    kx_fingers = ["XKR" + s for s in "ABCDEFGHIJKL"]
+    kx_fingers = ["XKR" + s for s in "ABCDEFGHIJ"]
     devices = {
         "XWNB": ("VBU", "VBN", "GND"), "XWPB": ("VBU", "VBU", "VIN"),
         "XQGD": ("PD", "PD", "VIN"), "XQCG": ("PD", "VBG", "GD"), "XQGN": ("GD", "GD", "GND"),
@@ -647,7 +647,7 @@ def br_fast_path():
             ("mos", 1.0, 2.0, ["PD", "GD", "GND"], ["XQCG", "XQGN"], {"VBG": "top", "GD": "bottom"}, ()),
             ("mos", 1.0, 2.0, ["GND", "NR", "VBG"], ["XQRN", "XQRB"], {"VBG": "top", "NR": "bottom"}, ())]),
         "f": ("VIN", True, [
-            ("mos", 0.35, 3.6, ["VIN", "CX"] * 4 + ["VIN", "KX"] * 6 + ["VIN"], cx_fingers + kx_fingers,
+            ("mos", 0.35, 3.6, ["VIN", "CX"] * 4 + ["VIN", "KX"] * 5 + ["VIN"], cx_fingers + kx_fingers,
              {"VG": "bottom"}, (4, 8, 14)),
             "tap",
             ("lvt", 1.0, 2.0, ["PD"] + ["VIN", "VBN"] * 4 + ["VIN"], ["XQGD"] + ["XFP"] * 8, {"PD": "bottom"}, ()),

@@ -1,6 +1,6 @@
 # bombo-rail
 
-bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 10 to 470 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. A sense finger beside the pass device copies its current at 1:500, and that copy adds to a floor of two thirds of IBIAS, so the amplifier's tail idles at 0.9 uA at no load and its bias grows about 30 times at full load (load-tracking adaptive bias). One fast path (br_fast_path) acts on load edges. While the output falls fast, a capacitive slope sensor raises the amplifier's bias, so the amplifier itself pulls the gate down and no second path drives the gate, and the output does not ring. While the output rises fast, a pull-up on the pass gate helps the amplifier, and after an unload edge to no load, cut-off detectors hold the pass gate near its no-load value and switch a 10 uA sink onto the output. A slew boost raises the amplifier's bias while the output is more than about 20 mV high.
+bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 10 to 470 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. Two sense fingers beside the pass device copy its current at 1:250, and that copy adds to a floor of two thirds of IBIAS, so the amplifier's tail idles at 0.9 uA at no load and its bias grows about 60 times at full load (load-tracking adaptive bias). One fast path (br_fast_path) acts on load edges. While the output falls fast, a capacitive slope sensor raises the amplifier's bias, so the amplifier itself pulls the gate down and no second path drives the gate, and the output does not ring. While the output rises fast, a pull-up on the pass gate helps the amplifier, and after an unload edge to no load, cut-off detectors hold the pass gate near its no-load value and switch a 10 uA sink onto the output. A slew boost raises the amplifier's bias while the output is more than about 20 mV high.
 
 The error amplifier, the sense mirror, the fast path, the divider and the slew boost are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
 
@@ -37,13 +37,13 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | Cell | Contents |
 |---|---|
 | br_error_amp | pfet_01v8_lvt input pair in two halves a side, PMOS tail, NMOS folding sinks at 1.5 times the tail, NMOS cascodes, cascoded PMOS mirror load |
-| br_sense_mirror | sense finger with its own source pin (VINS) and its drain held at VOUT, floor mirror (two thirds of IBIAS, brought out as FI), summing diode for the floor and the sense current, bias legs for VBP, VCP and VCN (a cascode replica on a sink replica), enable inverter and shunts |
+| br_sense_mirror | two sense fingers with their own source pin (VINS) and their drain held at VOUT, floor mirror (two thirds of IBIAS, brought out as FI), summing diode for the floor and the sense current, bias legs for VBP, VCP and VCN (a cascode replica on a sink replica), enable inverter and shunts |
 | br_fast_path | load-edge boost: a 1.15 pF MIM into a ground-referred string, whose falling-side diode is copied eight times into the summing node VBN beside diode units that cancel the copies' standing current; unload pull-up: a 3.5 pF MIM into a diode, two copies against a keeper of six, mirrored twelve times onto the pass gate; cut-off detectors with the gate hold and the output sink |
-| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 4.4 kOhm res_high_po, gate pull-up while disabled |
+| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 2.8 kOhm res_high_po, gate pull-up while disabled |
 | br_divider | res_high_po divider of eight 16.75 kOhm units 1.41 um wide, interdigitated with end dummies; its ground pin is VSS because ngspice ties every net named GND to node 0 |
 | br_boost | slew boost: a pfet_01v8_lvt pair on FB and REF in its own n-well, a keeper, and a mirror that adds up to 0.7 I_B to the summing node while FB is more than about 10 mV above REF |
 
-`bombo_rail_open` brings out the pass device's supply (VINP), the sense finger's source (VINS) and the divider's ground (GDV) besides the split FB, so that the benches read those currents at sources of their own. `bombo_rail` ties them to VIN, VIN and GND.
+`bombo_rail_open` brings out the pass device's supply (VINP), the sense fingers' source (VINS) and the divider's ground (GDV) besides the split FB, so that the benches read those currents at sources of their own. `bombo_rail` ties them to VIN, VIN and GND.
 
 The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire capacitance in the top level, marked as estimates, because the top level is not drawn. Each drawn block's own wiring comes from its extraction.
 

@@ -1,6 +1,6 @@
 # bombo-rail datasheet
 
-bombo-rail is a capacitor-less low-dropout regulator in SKY130 for an always-on domain. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input into 10 to 470 pF, and holds the output within ±2% without trim over process, supply, temperature and mismatch. A sense finger beside the pass device copies its current at 1:500 into the error amplifier's bias, on top of a floor of two thirds of IBIAS, so the regulator draws about 20 uA at no load and its loop is fast at full load. On a load edge a capacitive slope sensor raises the amplifier's bias, so the amplifier moves the gate faster and the output does not ring. On an unload edge a pull-up helps the gate rise, and after an unload edge to no load a cut-off detector holds the gate near its no-load value and a 10 uA sink discharges the output. A slew boost raises the amplifier's bias while the output is more than about 20 mV high.
+bombo-rail is a capacitor-less low-dropout regulator in SKY130 for an always-on domain. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input into 10 to 470 pF, and holds the output within ±2% without trim over process, supply, temperature and mismatch. Two sense fingers beside the pass device copy its current at 1:250 into the error amplifier's bias, on top of a floor of two thirds of IBIAS, so the regulator draws about 20 uA at no load and its loop is fast at full load. On a load edge a capacitive slope sensor raises the amplifier's bias, so the amplifier moves the gate faster and the output does not ring. On an unload edge a pull-up helps the gate rise, and after an unload edge to no load a cut-off detector holds the gate near its no-load value and a 10 uA sink discharges the output. A slew boost raises the amplifier's bias while the output is more than about 20 mV high.
 
 A real-number SystemVerilog model (`model/bombo_rail.sv`) stands in for the transistors in chip-level simulation. Its parameters come from block simulations at each corner (see [Model](#model)).
 
@@ -19,7 +19,7 @@ A real-number SystemVerilog model (`model/bombo_rail.sv`) stands in for the tran
                                                    └──────────┘
 ```
 
-The error amplifier is a folded cascode with a pfet_01v8_lvt input pair. The pass device is 500 fingers of pfet_01v8, 3.6/0.35 um, compensated by 11.6 pF of MIM capacitance in series with 4.4 kOhm. The divider is eight res_high_po units and halves the output. The slew boost (br_boost) is a small pfet_01v8_lvt pair on FB and REF that adds to the amplifier's bias.
+The error amplifier is a folded cascode with a pfet_01v8_lvt input pair. The pass device is 500 fingers of pfet_01v8, 3.6/0.35 um, compensated by 11.6 pF of MIM capacitance in series with 2.8 kOhm. The divider is eight res_high_po units and halves the output. The slew boost (br_boost) is a small pfet_01v8_lvt pair on FB and REF that adds to the amplifier's bias.
 
 ## Pins
 

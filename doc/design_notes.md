@@ -167,3 +167,22 @@ The 0.1 to 10 mA step at ss, 105 C and 1.7 V reads 254.7 mV with the core extrac
 ## Unloading to no load into 10 pF
 
 From 10 mA to no load into 10 pF the output rises about 420 mV as the load reaches zero, because the pass current can't fall to the divider's in the edge's last 100 ns. The unload pull-up and the hold then leave the pass device off while the sink and the divider discharge 10 pF, and the output falls below 1.1 V before the gate returns. The ringing ratio reads 1.82 at ss_cold and 1.95 V with the core extracted (SR). On the schematic (`signoff sim ... step --at low=0 --at cl=10p --schematic`) the pull-up with twelve fingers reads 1.20 to 1.44 over the three corners, with eight fingers 1.15 to 1.71 and with six 1.10 to 1.76, worst at ff_hot each time, so a weaker pull-up trades ss_cold against ff_hot and was not taken. The row stands in `signoff/pending`.
+
+## Supply rejection at 10 kHz and 10 mA
+
+With a current-source load the output follows the input with the loop open, so the rejection at 10 kHz is the loop gain there, which is Gm over the 11.6 pF of Cc at the full-load bias. The loop bench read 37.4 dB of loop gain at 10 kHz and 10 mA at ff_hot, and the rejection deck 37.3 dB on the schematic (37.0 dB with the core extracted, SR). A second sense finger (N = 250) doubles the sense current's share of I_B, and these were tried in `signoff sim signoff/bombo_rail.toml psrr loop --schematic` at the three corners:
+
+1. N = 250 with the 4.4 kOhm Rz: 40.5 to 44.6 dB, but the gain margin with 470 pF fell to 0.3 dB at ff_hot and 6.8 dB at tt. Above Cc's corner the loop gain is flat near Gm.Rz, so the doubled Gm took the margin.
+2. N = 250 with Rz of 2.8 kOhm (1.41 x 12 um): 40.5 to 44.6 dB, with 18.6 to 19.0 dB of gain margin with 470 pF and 62.8 degrees or more at 10 mA. This is the circuit now built. With the core extracted the rejection is 40.8 dB at ff_hot, 1.7 V, and the gain margin with 470 pF is 13.4 dB at ss, -40 C with the passives high.
+3. N = 250 with 3.3 kOhm (1.41 x 14 um), which gave a smaller dip after unloading to no load: 8.3 dB of gain margin with 470 pF at ss, -40 C with the passives high, against 10 dB.
+
+The quiescent current rises by the sense current at no load, to 20.96 uA at tt and 1.95 V with the core extracted, against the 21 uA target.
+
+## Folding nodes with the sense mirror drawn
+
+The folding nodes sat 38.6 mV above 4 kT/q at ff_hot on the schematic, but 8.8 mV with the core extracted (SR) and 3.0 mV at ff, -40 C (CR). With each drawn block extracted alone (`signoff sim ... accuracy --corner ff_hot`), only the sense mirror moved the figure, to 8.2 mV. The VBP diode is drawn as four 10 um fingers, and the schematic gave it as one 40 um device. The VCN leg's two 10 um sources copy it, and at 10 um they match a 10 um diode finger exactly, while against one 40 um device their narrow-width shift had made them weaker. Written as four fingers, the schematic gave 8.3 mV as well. The diode is now written as drawn, and MNN runs at twice its former current density (1.25/0.25 um), which lifts VCN by about n.UT.ln 2 and leaves MNR's ratio, and so its guard against the latched state, as it was. With the core extracted the margin is 23.8 mV at ff, -40 C and 31.5 mV at ff_hot. The pass gate's margin at 10 mA and ss_cold falls from 0.159 to 0.081 V.
+
+## Output sink after unloading to no load
+
+With N = 250 and the smaller Rz, the output at ss, 105 C and 1.95 V dipped 10.2 mV below its level after the 10 to 0 mA edge, just outside the 10 mV band, and took 6.32 us to settle, against 4.20 us before (`signoff sim signoff/crossings.toml step --corner ss_hot_low`). After the gate hold lets go, the gate overshot toward the pass current's higher values, KX tripped and the output sink turned off while the output was still about 70 mV high. The amplifier then pushed the gate to its upper limit, the output fell on the divider's current alone, and the gate had to come back about 35 mV on the floor bias as the output reached 1.4 V. On the extracted netlist ten KX fingers in place of twelve (trip near 5 uA) gave a 5.9 mV dip, and fourteen 11.6 mV. The detector has ten fingers, and that corner settles in 4.39 us. At ff_hot, where the amplifier's upper limit leaves the pass device near the divider's current, the output now approaches from above more slowly, and the settling reads 5.35 us at 1.7 V (5.29 us at ss_cold before). That row stays in `signoff/pending`.
+
