@@ -52,17 +52,17 @@ XMDB VBN VX SNS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 XMNX VX VBN GND GND sky130_fd_pr__nfet_01v8 w=60 l=5 ad=8.7 as=18 pd=61.16 ps=122.4
 
 * VBP leg, tail copy
-* 4/3 I_B into a diode of the tail's size, so the tail gets 4/3 I_B
-* Written as the four 10 um fingers that are drawn, because the VCN leg's 10 um sources copy it.
-* As one 40 um device it left the folding nodes 30 mV higher than the layout does.
-XMPB VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=1.45 as=2.9 pd=10.29 ps=20.58
-XMNB VBP VBN GND GND sky130_fd_pr__nfet_01v8 w=80 l=5 ad=11.6 as=23.6 pd=81.16 ps=162.36
+* 2/3 I_B into half the tail's width, so the tail gets 4/3 I_B
+* Written as the two 10 um fingers that are drawn, because the VCN leg's 10 um sources copy it.
+* As one wide device it left the folding nodes 30 mV higher than the layout does.
+XMPB VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=1.45 as=2.95 pd=10.29 ps=20.59
+XMNB VBP VBN GND GND sky130_fd_pr__nfet_01v8 w=40 l=5 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * VCP leg
-* 2/3 I_B into a diode of W/L 1/2, 80 times the load cascode's current density
+* 1/3 I_B into a diode of W/L 1/4, 80 times the load cascode's current density
 * That sets the load VSD near n.UT.ln(80) at the floor.
-XMPP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNP VCP VBN GND GND sky130_fd_pr__nfet_01v8 w=40 l=5 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMPP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNP VCP VBN GND GND sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * VCN leg, a cascode replica on a sink replica
 * MNN runs at eight times the output cascode's current density and MNR is a sink copy 1.2 times too

@@ -526,8 +526,8 @@ def br_sense_mirror():
         "a": ("GND", False, [
             matched(5.0, 15.0, "GND", ("XMNS",) * 2, ("XMNX",) * 2, "VBN", "VX", {"VBN": "bottom"})]),
         "b": ("GND", False, [
-            ("mos", 5.0, 20.0, ["GND", "VBP", "GND", "VBP", "GND"], ["XMNB"] * 4, {"VBN": "bottom"}, (2,)),
-            ("mos", 5.0, 20.0, ["GND", "VCP", "GND"], ["XMNP"] * 2, {"VBN": "bottom"}, ()),
+            ("mos", 5.0, 20.0, ["GND", "VBP", "GND"], ["XMNB"] * 2, {"VBN": "bottom"}, ()),
+            ("mos", 5.0, 20.0, ["GND", "VCP"], ["XMNP"], {"VBN": "bottom"}, ()),
             "tap",
             ("mos", 5.0, 16.0, ["NS", "GND", "NS", "GND"], ["XMNR"] * 3, {"VBN": "bottom"}, ())]),
         "c": ("GND", False, [
@@ -539,8 +539,8 @@ def br_sense_mirror():
             ("mos", 5.0, 4.0, ["FI", "GND", "FI", "GND", "FP", "GND"],
              ["XMFA", "XMFB", "XMFC", "XMFD", "XMFE"], {"FI": "bottom"}, (3,))]),
         "d": ("VIN", True, [
-            ("mos", 1.0, 10.0, ["VIN", "VBP", "VIN", "VBP", "VIN", "VCN", "VIN"], ["XMPB"] * 4 + ["XMPN", "XMPO"],
-             {"VBP": "bottom"}, (2, 4)),
+            ("mos", 1.0, 10.0, ["VIN", "VBP", "VIN", "VCN", "VIN"], ["XMPB"] * 2 + ["XMPN", "XMPO"],
+             {"VBP": "bottom"}, (2,)),
             "tap",
             ("mos", 0.5, 10.0, ["VOUT", "VX"], ["XMDA"], {"VX": "bottom"}, ()),
             ("mos", 0.5, 10.0, ["SNS", "VBN"], ["XMDB"], {"VX": "bottom"}, ()),
@@ -548,7 +548,7 @@ def br_sense_mirror():
             "tap",
             ("mos", 0.15, 1.0, ["ENB", "VIN", "VBP"], ["XMEP", "XMUB"], {"EN": "bottom"}, ()),
             ("mos", 0.15, 1.0, ["VCP", "VIN"], ["XMUC"], {"EN": "bottom"}, ()),
-            ("mos", 1.0, 0.5, ["VCP", "VIN"], ["XMPP"], {"VCP": "bottom"}, ()),
+            ("mos", 2.0, 0.5, ["VCP", "VIN"], ["XMPP"], {"VCP": "bottom"}, ()),
             ("mos", 1.0, 2.0, ["FP", "VIN", "VBN"], ["XMPF", "XMPG"], {"FP": "bottom"}, (1,))]),
     }
     ends = {}
