@@ -5,6 +5,7 @@
 .include br_divider.spice
 .include br_boost.spice
 .include br_fast_path.spice
+.include br_input_edge.spice
 
 .subckt bombo_rail VIN GND EN VREF IBIAS VOUT
 XCORE VIN GND EN VREF IBIAS VOUT FB FB VIN VIN GND bombo_rail_open
@@ -17,6 +18,7 @@ XCORE VIN GND EN VREF IBIAS VOUT FB FB VIN VIN GND bombo_rail_open
 XEA VIN GND VREF FBA VG VBP VBN VCP VCN br_error_amp
 XSM VIN GND EN IBIAS VG VOUT VBP VBN VCP VCN VINS FI br_sense_mirror
 XFP VIN GND EN VG VOUT VBN FI br_fast_path
+XIE VIN GND EN VG FI br_input_edge
 XPS VINP VG VOUT EN br_pass
 XDV VOUT FBD GDV br_divider
 XBS VIN GND VREF FBA VBP VBN br_boost

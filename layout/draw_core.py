@@ -776,6 +776,93 @@ def br_boost():
     return blk
 
 
+def br_input_edge():
+    """Input-edge path: an NMOS row, a VIN well row, and the slope capacitor on top."""
+    blk = Block("br_input_edge")
+    ports = ["VIN", "GND", "EN", "VG", "FI"]
+    junctions = {}
+    devices = {
+        "XEFB": ("EPB", "FI", "GND"), "XEPB": ("EPB", "EPB", "VIN"), "XERP": ("EBG", "EPB", "VIN"),
+        "XERB": ("EBG", "EBG", "ENR"), "XERN": ("ENR", "ENR", "GND"),
+        "XEGP": ("EP", "EP", "VIN"), "XECG": ("EP", "EBG", "GE"), "XEGN": ("GE", "GE", "GND"),
+        "XERC": ("ERU", "GE", "GND"), "XERD": ("ERU", "ERU", "VIN"), "XERQ": ("VG", "ERU", "VIN"),
+        "XERL": ("ERU", "EPB", "VIN"),
+        "XEFC": ("EFD", "EP", "VIN"), "XEFD": ("EFD", "EFD", "GND"), "XEFQ": ("VG", "EFD", "GND"),
+        "XEFL": ("EFD", "ENR", "GND"),
+        "XEUA": ("ERU", "EN", "VIN"), "XEUB": ("EP", "EN", "VIN"),
+    }
+
+    # stack the NMOS row, the VIN well row and the capacitor's track
+    yn, wn = 3.0, 2.0
+    add_tracks(blk, "n", yn + FIRST, -TRACK_PITCH, ["GND", "FI", "ENR", "GE", "EFD"])
+    top = add_tracks(blk, "n", yn + wn - FIRST, TRACK_PITCH, ["EBG", "EPB", "EP", "ERU", "VG"])
+    wp = 2.0
+    low = ["EPB", "EP", "ERU", "EN"]
+    yp = top + len(low) * TRACK_PITCH - FIRST
+    add_tracks(blk, "p", yp + FIRST, -TRACK_PITCH, low)
+    top = add_tracks(blk, "p", yp + wp + NEAR, TRACK_PITCH, ["VIN", "EBG", "EFD", "VG"])
+    top = add_tracks(blk, "cap", top + TRACK_PITCH, TRACK_PITCH, ["GE"])
+
+    # draw the string, its bias and both mirrors
+    # The bleeds XERL and XEFL sit beside the copies they cancel, so that their ratio holds at the corners.
+    rows = {
+        "n": (yn, wn, "GND", False, [
+            ("mos", 10.0, 0.6, ["EPB", "GND"], ["XEFB"], {"FI": "bottom"}, ()),
+            ("mos", 1.0, 1.0, ["EBG", "ENR", "GND"] + ["EFD", "GND"] * 3, ["XERB", "XERN"] + ["XEFL"] * 6,
+             {"EBG": "top", "ENR": "bottom"}, ()),
+            "tap",
+            ("mos", 1.0, 2.0, ["EP", "GE", "GND", "ERU", "GND"], ["XECG", "XEGN", "XERC", "XERC"],
+             {"EBG": "top", "GE": "bottom"}, ()),
+            ("mos", 0.5, 1.0, ["EFD", "GND"] + ["VG", "GND"] * 3, ["XEFD"] + ["XEFQ"] * 6, {"EFD": "bottom"}, ())]),
+        "p": (yp, wp, "VIN", True, [
+            ("mos", 1.0, 1.0, ["EPB", "VIN"] + ["ERU", "VIN"] * 3 + ["EBG"], ["XEPB"] + ["XERL"] * 6 + ["XERP"],
+             {"EPB": "bottom"}, ()),
+            "tap",
+            ("mos", 1.0, 2.0, ["EP", "VIN", "EFD", "VIN"], ["XEGP", "XEFC", "XEFC"], {"EP": "bottom"}, ()),
+            ("mos", 0.5, 1.0, ["ERU", "VIN"] + ["VG", "VIN"] * 3, ["XERD"] + ["XERQ"] * 6, {"ERU": "bottom"}, ()),
+            ("mos", 0.15, 1.0, ["ERU", "VIN", "EP"], ["XEUA", "XEUB"], {"EN": "bottom"}, ())]),
+    }
+    ends = {}
+    for row, (y0, w, rail, well, items) in rows.items():
+        ends[row] = draw_row(blk, row, y0, w, rail, items, devices, junctions, well=well)
+
+    # join the rows on trunks right of both
+    seen = {}
+    for row, net in blk.tracks:
+        seen.setdefault(net, set()).add(row)
+    crossing = [net for net, rows_of in seen.items() if len(rows_of) > 1]
+    x_right = add_trunks(blk, max(ends.values()) + 1.0, crossing)
+
+    # place the capacitor over a VIN met3 plate above the tracks
+    # Its top plate is GE, so the bottom plate's substrate parasitic lands on VIN, not on the string.
+    y_plate = top + 1.5
+    size = 30.0
+    x1 = 1.0
+    mim(blk, x1, y_plate + 1.0, size, size)
+    pad_x = min(x1 + size / 2, blk.trunks["GE"]) - 0.5
+    pad_y = blk.tracks[("cap", "GE")][0]
+    via2_pad(blk, pad_x, pad_y)
+    blk.tracks[("cap", "GE")][1].append(pad_x)
+    blk.box("met4", pad_x + 0.1, pad_y, pad_x + 1.1, y_plate + 2.0)
+    plate_x2 = x1 + size + 1.0
+    blk.box("met3", 0.0, y_plate, plate_x2, y_plate + size + 2.0)
+
+    # tie the plate down to the VIN track along the left edge
+    vin_y = blk.tracks[("p", "VIN")][0]
+    strap_x = 0.3
+    blk.box("met3", strap_x - 0.3, vin_y - 0.3, strap_x + 0.3, y_plate + 0.5)
+    blk.box("via2", strap_x - VIA2 / 2, vin_y - VIA2 / 2, strap_x + VIA2 / 2, vin_y + VIA2 / 2)
+
+    # give the junctions per finger of the devices netlisted as copies
+    for name, copies in (("XERC", 2), ("XEFC", 2), ("XERL", 6), ("XEFL", 6), ("XERQ", 6), ("XEFQ", 6)):
+        junctions[name] = {k: [v / copies for v in junctions[name][k]] for k in "ds"}
+
+    finish_tracks(blk, -0.8, max(x_right, plate_x2), ports)
+    label_ports(blk, ports, -0.6)
+    report_junctions(junctions)
+    return blk
+
+
 def write(blk):
     os.makedirs(OUT_DIR, exist_ok=True)
     path = os.path.join(OUT_DIR, blk.name + ".gds")
@@ -785,6 +872,6 @@ def write(blk):
 
 
 if __name__ == "__main__":
-    for draw in (br_error_amp, br_divider, br_sense_mirror, br_fast_path, br_boost):
+    for draw in (br_error_amp, br_divider, br_sense_mirror, br_fast_path, br_boost, br_input_edge):
         print(f"drawing {draw.__name__}")
         write(draw())

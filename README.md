@@ -42,6 +42,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 2.8 kOhm res_high_po, gate pull-up while disabled |
 | br_divider | res_high_po divider of eight 16.75 kOhm units 1.41 um wide, interdigitated with end dummies; its ground pin is VSS because ngspice ties every net named GND to node 0 |
 | br_boost | slew boost: a pfet_01v8_lvt pair on FB and REF in its own n-well, a keeper, and a mirror that adds up to 0.7 I_B to the summing node while FB is more than about 10 mV above REF |
+| br_input_edge | input-edge path: a 1.8 pF MIM from VIN into a ground-referred string idling at 50 nA, whose two diodes are copied twice onto intermediate diodes with bleeds of 1.5 times the copies, mirrored six times onto the pass gate as a pull-up on a rising input and a pull-down on a falling one |
 
 `bombo_rail_open` brings out the pass device's supply (VINP), the sense fingers' source (VINS) and the divider's ground (GDV) besides the split FB, so that the benches read those currents at sources of their own. `bombo_rail` ties them to VIN, VIN and GND.
 
@@ -130,7 +131,7 @@ You need the tools that the machine image provides: ngspice, Icarus Verilog, Ver
 | Command | What it does |
 |---|---|
 | `make test` | runs the measurement tests and `make model-test`, draws the core, prints `signoff/pending`, then `signoff run` whole on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or `ERROR` |
-| `make layout` | draws br_error_amp, br_sense_mirror, br_fast_path, br_divider and br_boost into `build/gds/` |
+| `make layout` | draws br_error_amp, br_sense_mirror, br_fast_path, br_divider, br_boost and br_input_edge into `build/gds/` |
 | `make sim` | start-up from EN and a 5 mA load at tt (`make sim CORNER=ff_hot` for another corner), printing its figures |
 | `make model-test` | runs the model's testbench in Verilator and in Icarus Verilog with each corner's parameters |
 | `make model-params` | reruns the model bench at each corner and writes `model/params/` |
@@ -153,6 +154,7 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 | fast_path_slope | br_fast_path alone, the output ramped down and up at 1 V/us into a summing diode (its own configuration) | boost_fall_ua, boost_rise_ua |
 | startup_step | EN raised at no load; a second run starts a 0 to 10 mA edge 3 us after the first run's output entered its 2% window | entry_us, delay_us, undershoot_mv |
 | boost_dc | br_boost alone, FB swept about REF (its own configuration) | boost_on_ua, boost_off_na |
+| input_edge_charge | br_input_edge alone, the input ramped from 1.7 to 1.95 V in 1 us and back, the pass gate held 0.65 V below it (its own configuration) | rise_share_pct, fall_share_pct, edge_share_pct, rise_tail_pct, fall_tail_pct, idle_gate_na |
 | psrr | AC on VIN at 10 mA; parameter load | psrr_10k_db, psrr_1m_db |
 | iq | transient, enabled, no load | iq_ua, the current of the VIN source alone |
 | noise | .noise at 10 mA, 10 Hz to 100 kHz | vn_uvrms |

@@ -186,3 +186,13 @@ The folding nodes sat 38.6 mV above 4 kT/q at ff_hot on the schematic, but 8.8 m
 
 With N = 250 and the smaller Rz, the output at ss, 105 C and 1.95 V dipped 10.2 mV below its level after the 10 to 0 mA edge, just outside the 10 mV band, and took 6.32 us to settle, against 4.20 us before (`signoff sim signoff/crossings.toml step --corner ss_hot_low`). After the gate hold lets go, the gate overshot toward the pass current's higher values, KX tripped and the output sink turned off while the output was still about 70 mV high. The amplifier then pushed the gate to its upper limit, the output fell on the divider's current alone, and the gate had to come back about 35 mV on the floor bias as the output reached 1.4 V. On the extracted netlist ten KX fingers in place of twelve (trip near 5 uA) gave a 5.9 mV dip, and fourteen 11.6 mV. The detector has ten fingers, and that corner settles in 4.39 us. At ff_hot, where the amplifier's upper limit leaves the pass device near the divider's current, the output now approaches from above more slowly, and the settling reads 5.35 us at 1.7 V (5.29 us at ss_cold before). That row stays in `signoff/pending`.
 
+## Input-edge path
+
+At light load the gate lagged a 0.25 V/us input edge, because Cc ties it to the output and the floor bias slews it, and the line deck gave 161 to 205 mV at 0 and 0.1 mA with the core extracted (`signoff sim signoff/bombo_rail.toml line --at load=0,0.1m,10m` on commit 4c159ee). br_input_edge couples VIN through 1.8 pF into a ground-referred string idling at 50 nA, copies the string's two diodes twice onto intermediate diodes, and mirrors those six times onto the pass gate, so K.C_S is 21.6 pF against Cc of 11.6 pF. K is nearly twice Cc + Cgd, because more than half of the charge arrives after a 1 us edge. Bleeds of 1.5 times the idle copies sit on both intermediate nodes, so both output copies into the gate carry nothing at rest. These were tried on the schematic at ff_hot (line deck at 0, 0.1 and 10 mA):
+
+1. The first form with bleeds of 1.25 times and a pfet_01v8_lvt string diode: 106 to 108 mV at light load, and the output sat 26 mV high at no load. The lvt diode sat at 83 mV of VSG, below saturation, and its copies at full VSD carried more than their bleed, so the pull-down conducted 120 nA at rest. A standard PMOS diode put the level back on the circuit's without the path.
+2. With that diode, the gain moved from the first mirror to the second (2 x 6 in place of 4 x 2): 93 to 94 mV. With the bleeds each intermediate node rests near its own rail and had to swing about 0.7 V before the path conducted, 0.35 us into the edge.
+3. The output mirrors at 1/0.5 um, which cut that node's gate load, and the string at 50 nA: 75 to 82 mV on the schematic. This is the circuit now built. An lvt output mirror, which would swing less, leaked 130 nA at rest.
+
+With the block extracted the worst figure is 91.0 mV (ff_hot, 0.1 mA), and 92.0 mV at ss, 105 C (`signoff sim signoff/crossings.toml line`). The block adds 0.30 uA at tt. After each edge a deviation of the other sign, 47 to 75 mV, follows from the charge that arrives late. Only 43 to 44% of K.C_S.dVIN arrives within the edge (the block's own row holds 40%), and with 30 mismatch samples that share spreads from 30 to 57%. The path is class B with a dead zone, so it adds nothing to the rejection at 10 kHz at light load, which stays near 15 dB at no load. The first drawing failed the latch-up rule LU.2 in the middle of its NMOS row, and a tap strip between sections fixed it.
+
