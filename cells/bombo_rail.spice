@@ -6,6 +6,7 @@
 .include br_boost.spice
 .include br_fast_path.spice
 .include br_input_edge.spice
+.include br_limit.spice
 
 .subckt bombo_rail VIN GND EN VREF IBIAS VOUT
 XCORE VIN GND EN VREF IBIAS VOUT FB FB VIN VIN GND bombo_rail_open
@@ -22,6 +23,7 @@ XIE VIN GND EN VG FI br_input_edge
 XPS VINP VG VOUT EN br_pass
 XDV VOUT FBD GDV br_divider
 XBS VIN GND VREF FBA VBP VBN br_boost
+XLM VIN GND FI VG VG VIN br_limit
 
 * estimated wire loads
 * These nets run between blocks, and the top level is not drawn, so they stay estimates while

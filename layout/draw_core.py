@@ -863,6 +863,65 @@ def br_input_edge():
     return blk
 
 
+def br_limit():
+    """Current limit: NMOS row of threshold, scaling and excess devices, VIN well row of sense and pull-up."""
+    blk = Block("br_limit")
+    ports = ["VIN", "GND", "FI", "VG", "PULL", "VINS"]
+    junctions = {}
+    devices = {
+        "XLS": ("LS", "VG", "VINS"), "XMSD": ("LS", "LS", "GND"), "XMSC": ("LM", "LS", "GND"),
+        "XMPS": ("LM", "LM", "VIN"), "XMPC": ("LN", "LM", "VIN"), "XMT": ("LN", "FI", "GND"),
+        "XMD": ("LN", "LN", "GND"), "XMC": ("PU", "LN", "GND"), "XMPD": ("PU", "PU", "VIN"),
+        "XMPU": ("PULL", "PU", "VIN"),
+    }
+
+    # stack the rows from the bottom, each with its tracks
+    yn, wn = 3.0, 4.0
+    low = ["FI", "LS", "LN"]
+    add_tracks(blk, "n", yn + FIRST, -TRACK_PITCH, low)
+    top = add_tracks(blk, "n", yn + wn + NEAR, TRACK_PITCH, ["GND", "LM", "PU"])
+    wp = 3.6
+    low = ["VG", "LM", "PU"]
+    yp = top + len(low) * TRACK_PITCH - FIRST
+    add_tracks(blk, "p", yp + FIRST, -TRACK_PITCH, low)
+    add_tracks(blk, "p", yp + wp + NEAR, TRACK_PITCH, ["VIN", "VINS", "LS", "LN", "PULL"])
+
+    # draw the threshold, scaling and excess sections, then the sense, mirror and pull-up
+    # The threshold section is over 60 um long, so two of its source columns hold butted taps.
+    rows = {
+        "n": (yn, wn, "GND", False, [
+            ("mos", 5.0, 4.0, ["GND", "LN"] * 6 + ["GND"], ["XMT"] * 12, {"FI": "bottom"}, (4, 8)),
+            "tap",
+            ("mos", 1.0, 2.0, ["GND", "LS"] * 5 + ["GND", "LM"], ["XMSD"] * 10 + ["XMSC"], {"LS": "bottom"}, ()),
+            "tap",
+            ("mos", 0.5, 1.0, ["LN", "GND", "PU", "GND", "PU", "GND", "PU"], ["XMD"] + ["XMC"] * 5,
+             {"LN": "bottom"}, ())]),
+        "p": (yp, wp, "VIN", True, [
+            ("mos", 0.35, 3.6, ["VINS", "LS"], ["XLS"], {"VG": "bottom"}, ()),
+            ("mos", 0.5, 2.0, ["LM", "VIN", "LN"], ["XMPS", "XMPC"], {"LM": "bottom"}, ()),
+            ("mos", 0.35, 2.0, ["PU"] + ["VIN", "PULL"] * 6 + ["VIN"], ["XMPD"] + ["XMPU"] * 12,
+             {"PU": "bottom"}, ())]),
+    }
+    ends = {}
+    for row, (y0, w, rail, well, items) in rows.items():
+        ends[row] = draw_row(blk, row, y0, w, rail, items, devices, junctions, well=well)
+
+    # join the rows on trunks right of every row
+    seen = {}
+    for row, net in blk.tracks:
+        seen.setdefault(net, set()).add(row)
+    crossing = [net for net, rows_of in seen.items() if len(rows_of) > 1]
+    x_right = add_trunks(blk, max(ends.values()) + 1.0, crossing)
+    finish_tracks(blk, -0.8, x_right, ports)
+    label_ports(blk, ports, -0.6)
+
+    # give the junctions per finger of the devices netlisted with m
+    for name, copies in (("XMSD", 10), ("XMT", 12), ("XMC", 5), ("XMPU", 12)):
+        junctions[name] = {k: [v / copies for v in junctions[name][k]] for k in "ds"}
+    report_junctions(junctions)
+    return blk
+
+
 def write(blk):
     os.makedirs(OUT_DIR, exist_ok=True)
     path = os.path.join(OUT_DIR, blk.name + ".gds")
@@ -872,6 +931,6 @@ def write(blk):
 
 
 if __name__ == "__main__":
-    for draw in (br_error_amp, br_divider, br_sense_mirror, br_fast_path, br_boost, br_input_edge):
+    for draw in (br_error_amp, br_divider, br_sense_mirror, br_fast_path, br_boost, br_input_edge, br_limit):
         print(f"drawing {draw.__name__}")
         write(draw())

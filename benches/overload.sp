@@ -1,0 +1,41 @@
+* bombo-rail output at 12 mA
+.include ../cells/bombo_rail.spice
+.param vdd=1.8
+
+* supplies and bench sources
+VIN vin 0 {vdd}
+VEN en_src 0 {vdd}
+REN en_src en 1k
+VREF ref_src 0 0.7
+RREF ref_src vref 10k
+IB vin ibias 1u
+RIB vin ibias 100meg
+
+* regulator and load
+XDUT vin 0 en vref ibias vout bombo_rail
+CL vout 0 100p
+ILOAD vout 0 12m
+
+* operating point guess, as in the accuracy deck
+.nodeset v(vout)=1.4 v(xdut.fb)=0.7
+
+.control
+let vmax = -10
+let vmin = 10
+foreach supply 1.7 1.8 1.95
+  alter vin dc = $supply
+  alter ven dc = $supply
+  op
+  let vo = v(vout)
+  echo "supply $supply: vout at 12 mA $&vo gate $&v(xdut.xcore.vg)"
+  if vo > vmax
+    let vmax = vo
+  end
+  if vo < vmin
+    let vmin = vo
+  end
+end
+echo "vout_12m_max_v = $&vmax"
+echo "vout_12m_min_v = $&vmin"
+.endc
+.end
