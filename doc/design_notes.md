@@ -196,3 +196,17 @@ At light load the gate lagged a 0.25 V/us input edge, because Cc ties it to the 
 
 With the block extracted the worst figure is 91.0 mV (ff_hot, 0.1 mA), and 92.0 mV at ss, 105 C (`signoff sim signoff/crossings.toml line`). The block adds 0.30 uA at tt. After each edge a deviation of the other sign, 47 to 75 mV, follows from the charge that arrives late. Only 43 to 44% of K.C_S.dVIN arrives within the edge (the block's own row holds 40%), and with 30 mismatch samples that share spreads from 30 to 57%. The path is class B with a dead zone, so it adds nothing to the rejection at 10 kHz at light load, which stays near 15 dB at no load. The first drawing failed the latch-up rule LU.2 in the middle of its NMOS row, and a tap strip between sections fixed it.
 
+## Current limit
+
+With the output shorted through 0.1 Ohm at 10 mA nothing limited the pass current: the short deck read 86, 112 and 148 mA at ss_cold, tt and ff_hot, and after release the output rose to 1.75 V at ff_hot (`signoff sim signoff/bombo_rail.toml short` on commit 4c159ee with the deck's first form). br_limit has a sense finger of its own, a 501st pass finger with its own drain, because the summing diode also carries the fast path's dynamic bias and a limiter fed from it would trip on fast load edges. A 10:1 NMOS mirror and a 1:1 PMOS mirror bring a tenth of its current to LN, where twelve FI units sink a threshold of 4 uA without a reference leg of their own. The excess goes into a small NMOS diode, five copies of it drive a PMOS diode, and twelve copies of that pull the pass gate up, a gain of 6 on the excess sense current. Below the onset LN sits near ground, so the block draws only its sense current at rest (0.04 uA at tt). These were tried, each in the short deck at tt:
+
+1. The plan's proportional limiter on a copy of I_B, gain 20 with 2 um long devices: it oscillated in the short, with a mean of 5 mA and bursts near 100 mA. The amplifier's sink grows with the pass current, so the gate alone has a right-half-plane pole of a few megahertz, and a limiter slower than that loses.
+2. An integrating limiter, a capacitor on LN with and without a steal from VBN: a relaxation cycle, with VBN pulled to ground, from windup at the onset and a slow pull-down at the floor bias.
+3. A fast limiter, every node at microamperes on small devices (the circuit now built). Gains of 15 rang at ff_hot on the schematic, and 8 left 32.9 degrees and 6.7 dB at tt once extracted, so the gain is 6, and 4/2 PMOS mirror units rang where 2/0.5 units do not.
+
+With the core extracted the short holds 33.1 to 35.2 mA (mean from 2 us after the short until release), the output peaks at 1.418 V after release into 10 mA and is within 2% 20 us later, and the output at 12 mA stays within 1.395 to 1.405 V over 30 mismatch samples at each corner. The limit loop, broken at the limiter's sense gate in `benches/limit_loop.sp`, crosses near 40 MHz with 49.7 degrees and 9.7 dB at ff_hot, below the 10 dB that its stretch row asks. Released into no load, the output at tt is 1.368 V 20 us later: during the short the gate sits near 0.46 V, the Miller kick of the release cuts the pass device off near 0.7 V of output, and the cut-off hold of br_fast_path then keeps it there. Gating that hold with FB above REF was not tried, and the case stands as a stretch row. The peak input current in the short's first microseconds, before the limit acts, is 87 to 143 mA.
+
+
+## Operating points of the accuracy deck with the limiter in
+
+With br_input_edge and br_limit in, one mismatch sample of the accuracy deck took about 11 minutes at tt under the sign-off's HSPICE-compatible mode, against about 40 s before, and CI would have run past its 30 minutes. In that mode the step from one sweep point to the next fails at nearly every point (31 of 41 at tt even without the limiter; `.option itl2=1000` did not change it), so every point starts from the guess in `.nodeset`. Without the limiter that start converged through dynamic gmin stepping in a fraction of a second. With it, gmin stepping stalled near 4e-8 S and 34 of 41 points at tt needed source stepping, 87 s for one input. The same deck in ngspice's default mode, where each point starts from the last, took 4.6 s. Removing guesses one at a time from a full set of the blocks' named nodes (each op at 0 to 10 mA and 1.7 and 1.95 V, tt, extracted) left eight that were needed at tt, but mismatch samples still stepped at every point, because the input-edge path's ERU and EFD and the limiter's PU rest in dead zones where mismatch moves them by hundreds of millivolts (ERU 1.64 V at ss_cold, 1.40 V in its first sample). Skipping gmin stepping (`gminsteps=0`) sent four points to the transient fallback, one of them to an output 2.5 mV off, and was dropped. A PMOS keeper on PU, which holds it at VIN at rest, fixed the schematic but not the extracted block, and was not kept. The decks now guess every named node of the blocks at ss_cold, 1.7 V and 5 mA, less ERU, EFD and PU. With that guess `signoff sim signoff/bombo_rail.toml accuracy --samples 6` stepped no point at tt and ff_hot and in five of six samples at ss_cold, and took 28, 29 and 121 s for seven runs at each corner; the sample that steps does so at 1.95 V and still reaches every point without the fallback. The offset and 12 mA decks carry the same guess.
