@@ -23,27 +23,28 @@ CL vout 0 100p
 ILOAD vout 0 0
 
 * operating point guess
-* Under the sign-off's HSPICE-compatible mode every sweep point starts its operating point afresh:
-* the step from the previous point fails at nearly every point, with or without the blocks below.
-* Without a guess each went through gmin stepping, 80 s a run, and a few points in 30 samples
-* came out of it unsettled, 60 mV off their neighbours. With the input-edge path and the current
-* limit in, the output and FB alone no longer led Newton there: 34 of 41 points at tt needed source
-* stepping, 87 s for one supply. The inner nodes below are the named nodes of the blocks at ss_cold,
-* 1.7 V and 5 mA, and every op at 0 to 10 mA and 1.7 and 1.95 V then converged directly at tt,
-* ss_cold and ff_hot and in two mismatch samples of each, but one (ss_cold, 1.95 V). ERU, EFD and
-* PU are left out: they rest in the dead zones of the input-edge path and the limiter, where
-* mismatch moves them by hundreds of millivolts.
+* Under the sign-off's HSPICE-compatible mode the step from one sweep point to the next fails at
+* nearly every point, with or without the blocks below, so every point starts from this guess.
+* With only the output and FB guessed, each point went through gmin stepping, and once the
+* input-edge path and the current limit were in, through source stepping: 87 s for one input at tt
+* (design notes: operating points of the accuracy deck with the limiter in). The guess holds
+* every named inner node of the blocks at ss_cold and 5 mA, as an offset from VIN where the node
+* follows VIN, less ERU, EFD and PU, which rest in the dead zones of the input-edge path and the
+* limiter, where mismatch moves them by hundreds of millivolts. The input is set through vdd and
+* reset, so that the guess follows it.
 .nodeset v(vout)=1.4 v(fb)=0.7
-.nodeset v(xdut.fi)=0.64 v(xdut.vbn)=0.69 v(xdut.vbp)=0.46 v(xdut.vcn)=0.97 v(xdut.vcp)=0.04
-+ v(xdut.vg)=0.47 v(xdut.xbs.ba)=1.58 v(xdut.xbs.da)=0.77 v(xdut.xbs.ss)=1.46 v(xdut.xea.cs)=1.45
-+ v(xdut.xea.f1)=0.18 v(xdut.xea.f2)=0.18 v(xdut.xea.p1)=1.31 v(xdut.xea.p2)=1.31
-+ v(xdut.xea.x2)=0.39 v(xdut.xfp.cx)=1.7 v(xdut.xfp.cxb)=0 v(xdut.xfp.du)=1.67 v(xdut.xfp.gd)=0.61
-+ v(xdut.xfp.gu)=0.69 v(xdut.xfp.hc)=0 v(xdut.xfp.kx)=1.7 v(xdut.xfp.kxb)=0 v(xdut.xfp.nr)=0.62
-+ v(xdut.xfp.os)=0 v(xdut.xfp.pd)=1.05 v(xdut.xfp.vbg)=1.35 v(xdut.xfp.vbu)=0.59
-+ v(xdut.xfp.vbw)=0.5 v(xdut.xfp.we)=1.7 v(xdut.xie.ebg)=1.24 v(xdut.xie.enr)=0.56
-+ v(xdut.xie.ep)=0.67 v(xdut.xie.epb)=0.7 v(xdut.xie.ge)=0.56 v(xdut.xlm.lm)=0.56
-+ v(xdut.xlm.ln)=0.01 v(xdut.xlm.ls)=0.69 v(xdut.xsm.enb)=0 v(xdut.xsm.fp)=0.53
-+ v(xdut.xsm.ns)=0.07 v(xdut.xsm.sns)=1.41 v(xdut.xsm.vx)=0.09
+.nodeset v(xdut.fi)=0.63 v(xdut.vbn)=0.69 v(xdut.vbp)={vdd-1.24} v(xdut.vcn)=0.97
++ v(xdut.vcp)={0.04+0.35*(vdd-1.7)} v(xdut.vg)={vdd-1.23} v(xdut.xbs.ba)={vdd-0.12}
++ v(xdut.xbs.da)=0.77 v(xdut.xbs.ss)=1.46 v(xdut.xea.cs)=1.45 v(xdut.xea.f1)=0.18
++ v(xdut.xea.f2)=0.18 v(xdut.xea.p1)={1.31+0.46*(vdd-1.7)} v(xdut.xea.p2)={1.31+0.46*(vdd-1.7)}
++ v(xdut.xea.x2)={vdd-1.31} v(xdut.xfp.cx)={vdd} v(xdut.xfp.cxb)=0.00 v(xdut.xfp.du)={vdd-0.03}
++ v(xdut.xfp.gd)=0.61 v(xdut.xfp.gu)=0.69 v(xdut.xfp.hc)=0.00 v(xdut.xfp.kx)={vdd}
++ v(xdut.xfp.kxb)=0.00 v(xdut.xfp.nr)=0.62 v(xdut.xfp.os)=0.00 v(xdut.xfp.pd)={vdd-0.65}
++ v(xdut.xfp.vbg)=1.35 v(xdut.xfp.vbu)={vdd-1.11} v(xdut.xfp.vbw)={vdd-1.20} v(xdut.xfp.we)={vdd}
++ v(xdut.xie.ebg)=1.24 v(xdut.xie.enr)=0.56 v(xdut.xie.ep)={vdd-1.03} v(xdut.xie.epb)={vdd-1.00}
++ v(xdut.xie.ge)=0.56 v(xdut.xlm.lm)={vdd-1.13} v(xdut.xlm.ln)=0.01 v(xdut.xlm.ls)=0.69
++ v(xdut.xsm.enb)=0.00 v(xdut.xsm.fp)={vdd-1.17} v(xdut.xsm.ns)=0.07 v(xdut.xsm.sns)=1.41
++ v(xdut.xsm.vx)={0.09-0.14*(vdd-1.7)}
 
 * thermometer for kT/q
 BTEMP celsius 0 v=temper
@@ -58,8 +59,8 @@ let hcs = 10
 let sink = 10
 let line = -1
 foreach supply 1.7 1.8 1.95
-  alter vin dc = $supply
-  alter ven dc = $supply
+  alterparam vdd = $supply
+  reset
   dc iload 0 10m 0.25m
 
   * write the datasheet curve

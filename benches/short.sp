@@ -38,6 +38,9 @@ let iin_peak_ma = iin_peak * 1000
 echo "iin_short_ma = $&iin_short_ma"
 echo "iin_peak_ma = $&iin_peak_ma"
 
+* write the datasheet curve
+wrdata short_wave v(vout) iin
+
 * output after release
 meas tran release_peak max v(vout) from=40u to=70u
 meas tran release_low min v(vout) from=45u to=70u
@@ -45,5 +48,14 @@ meas tran vout_after find v(vout) at=60.1u
 echo "release_peak_v = $&release_peak"
 echo "release_low_v = $&release_low"
 echo "vout_after_release_v = $&vout_after"
+
+* ringing ratio of the release, from the end of the short until the output stays within 10 mV
+let ring_start = 40u
+let ring_stop = 70u
+let ring_final = vout_after
+.include ringing.ctl
+if ring_valid
+  echo "ringing_release = $&ring_ratio"
+end
 .endc
 .end

@@ -321,6 +321,31 @@ def startup(supplies):
     finish(figure, "startup.png")
 
 
+def short_circuit(supplies):
+    """Input current and VOUT through a 20 us short at 10 mA and its release, every corner."""
+    figure, (current_axes, vout_axes) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True,
+                                                     layout="constrained")
+    for corner in CORNERS:
+        folder = run_bench("short", corner, supplies[corner], (("release", "10m"),))
+        times, vout, _, iin = read_columns(folder / "short_wave", 4)
+        times_us = [seconds * 1e6 for seconds in times]
+        current_axes.plot(*window(times_us, [amps * 1e3 for amps in iin], 15, 70),
+                          color=COLORS[corner], label=f"{corner}, VIN {supplies[corner]} V")
+        vout_axes.plot(*window(times_us, vout, 15, 70), color=COLORS[corner])
+
+    current_axes.axhline(40, color="0.5", linestyle="--", linewidth=0.8)
+    current_axes.set_ylim(0, 160)
+    current_axes.set_ylabel("Input current (mA)")
+    current_axes.set_title("Output shorted through 0.1 Ohm from 20 to 40 us at 10 mA, 100 pF")
+    current_axes.legend(loc="upper right")
+    vout_axes.axhline(1.7, color="0.5", linestyle="--", linewidth=0.8)
+    vout_axes.set_xlim(15, 70)
+    vout_axes.set_ylim(-0.05, 1.8)
+    vout_axes.set_xlabel("Time (us)")
+    vout_axes.set_ylabel("VOUT (V)")
+    finish(figure, "short_circuit.png")
+
+
 def main():
     start = monotonic()
     try:
@@ -332,10 +357,11 @@ def main():
         capacitance_steps()
         psrr(supplies)
         startup(supplies)
+        short_circuit(supplies)
     except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: FAILED: {error}", file=sys.stderr)
         return 1
-    say(f"seven curves written in {monotonic() - start:.0f} s")
+    say(f"eight curves written in {monotonic() - start:.0f} s")
     return 0
 
 

@@ -210,3 +210,9 @@ With the core extracted the short holds 33.1 to 35.2 mA (mean from 2 us after th
 ## Operating points of the accuracy deck with the limiter in
 
 With br_input_edge and br_limit in, one mismatch sample of the accuracy deck took about 11 minutes at tt under the sign-off's HSPICE-compatible mode, against about 40 s before, and CI would have run past its 30 minutes. In that mode the step from one sweep point to the next fails at nearly every point (31 of 41 at tt even without the limiter; `.option itl2=1000` did not change it), so every point starts from the guess in `.nodeset`. Without the limiter that start converged through dynamic gmin stepping in a fraction of a second. With it, gmin stepping stalled near 4e-8 S and 34 of 41 points at tt needed source stepping, 87 s for one input. The same deck in ngspice's default mode, where each point starts from the last, took 4.6 s. Removing guesses one at a time from a full set of the blocks' named nodes (each op at 0 to 10 mA and 1.7 and 1.95 V, tt, extracted) left eight that were needed at tt, but mismatch samples still stepped at every point, because the input-edge path's ERU and EFD and the limiter's PU rest in dead zones where mismatch moves them by hundreds of millivolts (ERU 1.64 V at ss_cold, 1.40 V in its first sample). Skipping gmin stepping (`gminsteps=0`) sent four points to the transient fallback, one of them to an output 2.5 mV off, and was dropped. A PMOS keeper on PU, which holds it at VIN at rest, fixed the schematic but not the extracted block, and was not kept. The decks now guess every named node of the blocks at ss_cold, 1.7 V and 5 mA, less ERU, EFD and PU. With that guess `signoff sim signoff/bombo_rail.toml accuracy --samples 6` stepped no point at tt and ff_hot and in five of six samples at ss_cold, and took 28, 29 and 121 s for seven runs at each corner; the sample that steps does so at 1.95 V and still reaches every point without the fallback. The offset and 12 mA decks carry the same guess.
+
+## Chatter on release from a short
+
+The datasheet's short-circuit curve showed the output chattering between about 0 and 1.2 V at about 45 MHz for 0.5 us after the short's release into 10 mA, at every corner, while the release rows (peak, and the output 20 us later) passed. Runs of the short deck at ff_hot with one block's output cut at a time (`benches/short.sp`, extracted core, fast path as its schematic) found the unload pull-up of br_fast_path alone: with XWFQ's drain cut the output rose cleanly, while cutting the load-edge sensor, the output sink or the gate hold changed nothing. Released from a short, the output charges at the limiter's current less the load, up to about 200 V/us into 100 pF, the pull-up's sensor answers with up to 350 uA into the gate, and the amplifier, with FB far below REF, pulls the gate back with its full sink: a relay with delay, as in R1. The switch XWEN that turns the pull-up off while the gate hold acts now also limits its current: one 1.26/0.5 device in place of six 2/0.15 fingers, about 36, 55 and 81 uA at ss_cold, tt and ff_hot. A new stretch row, `release_ringing`, prints the ringing ratio of the release (`ringing.ctl` on the output from the release until it stays within 10 mV), which read 9.7 to 18.4 before the change.
+
+Three limits were run with the step deck at every load capacitance and both levels, and with the short deck, at the three corners and both inputs (extracted core, the device changed in the extracted netlist): 0.42/0.5 (about 25 uA at ff_hot), 0.84/0.5 and 1.26/0.5, beside 2/0.5 and 3/0.5. The smaller the limit, the lower the release's ringing ratio (1.37, 1.41, 1.47, 1.53 and 2.23 at ff_hot) and the higher the overshoot at 0.1 mA (244, 237, 230, 223 and 217 mV into 10 pF at ff_hot against the 250 mV target). 1.26/0.5 was kept. It also took the overshoot from no load into 10 pF from 449 to 321 mV and that step's ringing ratio from 2.03 to 1.18, and the output released into no load from 1.368 to 1.40 V, while settling after the 10 to 0.1 mA edge with 470 pF went from 5.17 to 5.37 us and after the edge to no load into 100 pF from 5.32 to 5.46 us, both rows that already stood in signoff/pending.
