@@ -56,9 +56,9 @@ XWFQ VG DU WE VIN sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=3.48 as=4.06 pd=27.48 ps
 * Released from a short, the output rises at up to 200 V/us on the limiter's current, and an
 * unlimited pull-up answered with 350 uA into the gate: a relay against the amplifier's full sink
 * that chattered at about 45 MHz for 0.5 us (design notes: chatter on release from a short). At
-* VSG = VIN one 1.26/0.5 device passes about 36, 55 and 81 uA at ss_cold, tt and ff_hot, enough
-* for the unload edges, and it also cut the overshoot from no load into 10 pF from 449 to 321 mV.
-XWEN WE CXB VIN VIN sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* VSG = VIN one 2/0.5 device passes about 56, 84 and 123 uA at ss_cold, tt and ff_hot. A smaller
+* limit rings less on release but lets the overshoot from no load pass its 250 mV target.
+XWEN WE CXB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cut-off detectors
 * Pass fingers on the pass gate hold CX and KX high against unit sinks on VBN while the pass device

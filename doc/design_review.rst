@@ -543,11 +543,14 @@ crossings configuration runs them too, except those of the model in
        a crossing with 470 pF, folding nodes 3 mV above 4 kT/q.
      - Serious
      - The unload pull-up's threshold at the floor is raised (X2), which
-       gives back most of the start-up time. The other margins are held
-       by target rows and stand as the README gives them.
+       gives back most of the start-up time. Two sense fingers (N = 250)
+       double the amplifier's Gm at full load, and Rz of 2.8 kOhm keeps
+       the gain margin with 470 pF. The VBP diode is netlisted as its
+       four drawn fingers, which the VCN leg copies, and MNN runs at twice
+       its former density, which lifts the folding nodes.
      - Rows ``model_target`` (15%), ``startup_target`` (50 us),
-       ``psrr_target`` (40 dB) and ``sink_margin_target`` (20 mV), binding
-       once met, or in ``signoff/pending`` with their figures.
+       ``psrr_target`` (40 dB) and ``sink_margin_target`` (20 mV), all
+       met and binding.
    * - R3
      - Row P3 of this table named a planted fault, ``sink_on_hold_node``,
        that does not exist.
@@ -693,3 +696,150 @@ crossings configuration runs them too, except those of the model in
        stretch row, because the boosted state with a steady load does not
        occur during a real edge.
      - Stretch row ``edge_phase_margin``.
+
+Input edges and a current limit
+-------------------------------
+
+The built circuit was run with input edges at light load and with its output
+shorted, one bench at a time on the extracted core (F3 and S1). The plan that
+answers them was read by a reviewer who had only the specification and the
+plan (P1 and P2), and its next form, with the sense ratio of 250 and the bias
+legs halved, by a second reviewer with the same two documents (Y1 to Y8). That
+reviewer worked by hand and with single-device ngspice runs of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F3
+     - The line deck (1.7 to 1.95 V and back in 1 us) at 0.1 mA gave +111
+       and -184 mV at tt, while at 10 mA it gave 25 mV. The gate lags the
+       input and the floor bias slews it. Rejection at 10 kHz at light load
+       was 20.3 to 21.6 dB at ff_hot.
+     - Serious
+     - br_input_edge injects a copy of the input's slope into the pass
+       gate in both directions. With the core extracted the line step is
+       at most 91.0 mV (ff_hot, 0.1 mA) and 92.0 mV at the crossings.
+     - Row ``line_step`` (100 mV at 0, 0.1 and 10 mA, every corner and
+       crossing), with ``line_step_target`` (250 mV) kept.
+   * - S1
+     - With the output shorted at 10 mA the input drew 86 to 148 mA over
+       the corners, and after release at ff_hot the output rose to 1.75 V,
+       because the loop had driven the gate to ground.
+     - Serious
+     - br_limit pulls the gate up with a gain of 6 on its own sense
+       current's excess over a threshold of twelve floor units.
+     - Rows ``short_current`` (40 mA), ``release_peak`` (1.7 V) and
+       ``release_output`` (2% 20 us after release), and ``output_12m_*``.
+       The planted fault ``limit_threshold_low`` must fail
+       ``output_12m_low``.
+   * - S2
+     - Found in the datasheet's curve of the short after S1's fix: released
+       into 10 mA, the output chattered between about 0 and 1.2 V at about
+       45 MHz for 0.5 us at every corner. The output charges at the
+       limiter's current, up to about 200 V/us, and the unload pull-up
+       answered with up to 350 uA into the gate against the amplifier's
+       full sink.
+     - Serious
+     - The pull-up's switch XWEN also limits its current, one 2/0.5
+       device (about 56 to 123 uA). The release's ringing ratio fell from
+       9.7 to 18.4 to 1.41 to 1.53 in runs of the short deck at the three
+       corners (design notes: chatter on release from a short). A smaller
+       limit rang less and passed the 250 mV overshoot target from no
+       load.
+     - Stretch row ``release_ringing`` (1.5). The step and ringing rows
+       hold the unload edges.
+   * - P1
+     - A passive capacitor from VIN to the pass gate passes current only
+       while VSG moves. Holding the output through a 1 us edge needs about
+       220 pF, and 14 pF already spends the rejection margin at 10 mA.
+     - Serious
+     - An active, ground-referred slope path (F3). A 3.2 pF MIM from VIN to
+       the gate was also tried beside it and did no better.
+     - Rows ``line_step`` and ``psrr_10k`` at 10 mA.
+   * - P2
+     - 35 dB of rejection at 10 kHz at 0 and 0.1 mA needs a no-load
+       crossover above the no-load output pole and about four times the
+       floor bias.
+     - Minor
+     - None in the circuit. The figure is printed.
+     - Stretch row ``psrr_light_35``, beside ``psrr_light`` (13 dB) and
+       ``psrr_light_stretch`` (20 dB).
+   * - Y1
+     - At a 10 nA idle the path's sensing node has a time constant near
+       (Cc + Cgd).n.UT/(2 K I_idle), about 2.6 us, so only 34 to 41% of the
+       charge arrives within a 1 us edge, and the late charge pushes the
+       gate past its target after the edge.
+     - Serious
+     - The string idles at 50 nA, the gain sits in the second mirror and
+       the output mirrors are small, and K.C_S is 21.6 pF, nearly twice
+       Cc + Cgd. 43 to 44% of the charge arrives within the edge, and a
+       deviation of the other sign, 47 to 75 mV, follows each edge.
+     - Rows ``line_step`` (the deck watches 20 us after each edge) and
+       ``edge_share`` of ``signoff/br_input_edge.toml`` (40%).
+   * - Y2
+     - A proportional pull-up that must balance the amplifier's sink
+       settles 1.36 times above its onset, so with the ratio's spread and
+       mismatch the short reaches about 42 mA.
+     - Serious
+     - The limit has a sense of its own and a gain of 6, with the onset
+       near 17.6 mA of saturated pass current. The short holds 33.1 to
+       35.2 mA with the core extracted, without mismatch samples.
+     - Row ``short_current``, the mean from 2 us after the short until
+       release. The deck prints the peak beside it (87 to 143 mA in the
+       first microseconds). The short is not run with mismatch samples.
+   * - Y3
+     - The limit loop may have little margin in a short, and the
+       amplifier's sink, which grows with I_B, is a positive-feedback path.
+     - Serious
+     - A limiter slower than the gate's own right-half-plane pole
+       oscillated (design notes), so the limiter is fast instead, every
+       node at microamperes on small devices. With the core extracted the
+       loop has 49.7 degrees and 9.7 dB at ff_hot in the short.
+     - Bench ``limit_loop`` at 0.1 and 40 Ohm, stretch rows
+       ``limit_phase_margin`` (45 degrees) and ``limit_gain_margin``
+       (10 dB), and the short's transient rows.
+   * - Y4
+     - The path's idle copies into the gate do not cancel. 27 nA of net
+       current moves the output about 4 mV.
+     - Serious
+     - Bleeds of 1.5 times the idle copies on both intermediate nodes, so
+       both output copies carry nothing at rest. The idle current into
+       the gate is 0.004 nA at tt and 0.14 nA at ff_hot.
+     - The output rows with 30 samples, and ``idle_gate_na`` printed by
+       the block's bench. No row holds the idle current alone.
+   * - Y5
+     - Released into no load, the gate must rise about 0.8 V, the Miller
+       kick cuts the pass device off with the output still low, and the
+       cut-off hold keeps it there.
+     - Serious
+     - None kept. With the core extracted the output at tt is 1.368 V
+       20 us after release into no load.
+     - Stretch row ``release_noload_output``.
+   * - Y6
+     - A planted threshold scaled to act near 10 mA with the short's ratio
+       could pass the 12 mA row at some corners.
+     - Minor
+     - The fault ``limit_threshold_low`` takes the threshold to a third,
+       an onset near 6 mA, and the output at 12 mA collapses at every
+       corner.
+     - Fault ``limit_threshold_low`` against ``output_12m_low``.
+   * - Y7
+     - The path adds little to the rejection at 10 kHz and nothing at
+       1 MHz, and large ripple raises its average current.
+     - Minor
+     - The bleeds make the path class B, so it adds nothing to
+       small-signal rejection. No ripple bench was run.
+     - Rows ``psrr_light`` and the stretch rows at light load.
+   * - Y8
+     - A limiter fed from the summing diode also counts the fast path's
+       dynamic bias and could trip on a fast load edge.
+     - Minor
+     - The limiter's sense finger feeds only the limiter.
+     - The step and ringing rows, unchanged by the limiter.
+

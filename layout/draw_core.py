@@ -657,7 +657,7 @@ def br_fast_path():
              {"VBW": "bottom"}, (1, 3, 5, 7)),
             ("mos", 0.5, 2.0, ["DU", "VIN"], ["XWDP"], {"DU": "bottom"}, ()),
             ("mos", 0.5, 2.0, ["WE", "VG"] * 6 + ["WE"], ["XWFQ"] * 12, {"DU": "bottom"}, ()),
-            ("mos", 0.5, 1.26, ["WE", "VIN"], ["XWEN"], {"CXB": "bottom"}, ()),
+            ("mos", 0.5, 2.0, ["WE", "VIN"], ["XWEN"], {"CXB": "bottom"}, ()),
             ("mos", 0.15, 1.0, ["CX", "VIN", "KX"], ["XMUX", "XMUY"], {"EN": "bottom"}, ()),
             ("mos", 1.0, 0.42, ["CXB", "VIN", "KXB"], ["XCIP", "XKIP"], {"CX": "top", "KX": "bottom"}, ())]),
     }

@@ -213,6 +213,6 @@ With br_input_edge and br_limit in, one mismatch sample of the accuracy deck too
 
 ## Chatter on release from a short
 
-The datasheet's short-circuit curve showed the output chattering between about 0 and 1.2 V at about 45 MHz for 0.5 us after the short's release into 10 mA, at every corner, while the release rows (peak, and the output 20 us later) passed. Runs of the short deck at ff_hot with one block's output cut at a time (`benches/short.sp`, extracted core, fast path as its schematic) found the unload pull-up of br_fast_path alone: with XWFQ's drain cut the output rose cleanly, while cutting the load-edge sensor, the output sink or the gate hold changed nothing. Released from a short, the output charges at the limiter's current less the load, up to about 200 V/us into 100 pF, the pull-up's sensor answers with up to 350 uA into the gate, and the amplifier, with FB far below REF, pulls the gate back with its full sink: a relay with delay, as in R1. The switch XWEN that turns the pull-up off while the gate hold acts now also limits its current: one 1.26/0.5 device in place of six 2/0.15 fingers, about 36, 55 and 81 uA at ss_cold, tt and ff_hot. A new stretch row, `release_ringing`, prints the ringing ratio of the release (`ringing.ctl` on the output from the release until it stays within 10 mV), which read 9.7 to 18.4 before the change.
+The datasheet's short-circuit curve showed the output chattering between about 0 and 1.2 V at about 45 MHz for 0.5 us after the short's release into 10 mA, at every corner, while the release rows (peak, and the output 20 us later) passed. Runs of the short deck at ff_hot with one block's output cut at a time (`benches/short.sp`, extracted core, fast path as its schematic) found the unload pull-up of br_fast_path alone: with XWFQ's drain cut the output rose cleanly, while cutting the load-edge sensor, the output sink or the gate hold changed nothing. Released from a short, the output charges at the limiter's current less the load, up to about 200 V/us into 100 pF, the pull-up's sensor answers with up to 350 uA into the gate, and the amplifier, with FB far below REF, pulls the gate back with its full sink: a relay with delay, as in R1. The switch XWEN that turns the pull-up off while the gate hold acts now also limits its current: one 2/0.5 device in place of six 2/0.15 fingers, about 56, 84 and 123 uA at ss_cold, tt and ff_hot. A new stretch row, `release_ringing`, prints the ringing ratio of the release (`ringing.ctl` on the output from the release until it stays within 10 mV), which read 9.7 to 18.4 before the change.
 
-Three limits were run with the step deck at every load capacitance and both levels, and with the short deck, at the three corners and both inputs (extracted core, the device changed in the extracted netlist): 0.42/0.5 (about 25 uA at ff_hot), 0.84/0.5 and 1.26/0.5, beside 2/0.5 and 3/0.5. The smaller the limit, the lower the release's ringing ratio (1.37, 1.41, 1.47, 1.53 and 2.23 at ff_hot) and the higher the overshoot at 0.1 mA (244, 237, 230, 223 and 217 mV into 10 pF at ff_hot against the 250 mV target). 1.26/0.5 was kept. It also took the overshoot from no load into 10 pF from 449 to 321 mV and that step's ringing ratio from 2.03 to 1.18, and the output released into no load from 1.368 to 1.40 V, while settling after the 10 to 0.1 mA edge with 470 pF went from 5.17 to 5.37 us and after the edge to no load into 100 pF from 5.32 to 5.46 us, both rows that already stood in signoff/pending.
+Five limits were run with the step deck at every load capacitance and both levels, and with the short deck, at the three corners and both inputs (extracted core, the device changed in the extracted netlist): 0.42/0.5 (about 25 uA at ff_hot), 0.84/0.5, 1.26/0.5, 2/0.5 and 3/0.5. The smaller the limit, the lower the release's ringing ratio (1.37, 1.41, 1.47, 1.53 and 2.23 at ff_hot) and the higher the overshoot at 0.1 mA (244, 237, 230, 223 and 217 mV into 10 pF at ff_hot against the 250 mV target). 1.26/0.5 was tried first, in a whole `signoff run signoff/bombo_rail.toml`: it took the overshoot from no load into 100 pF to 255.2 mV at ff_hot and 1.7 V, past the 250 mV target row, so 2/0.5 was kept (246.1 mV there, and a ringing ratio of 1.41 to 1.53 on release, `signoff sim` of the step and short decks at the three corners). That run also found the loop deck's operating point falling back to a transient at ss_cold and 1.7 V, one load without a crossover, and the loop deck now takes the accuracy deck's guess. With 2/0.5 (the same `signoff sim` runs) the overshoot from no load into 10 pF fell from 449 to 323.4 mV (ff_hot, 1.95 V) and that step's ringing ratio from 2.03 to at most 1.17, so the pending row zero_cl_ringing_unload is met, and the output released into no load now reads 1.399 to 1.401 V, which meets the stretch row release_noload_output. Settling after the 10 to 0.1 mA edge with 470 pF went from 5.17 to 5.31 us and after the edge to no load into 100 pF stayed near 5.3 us, both rows that already stood in signoff/pending.
