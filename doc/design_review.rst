@@ -26,7 +26,10 @@ Findings on the first plan
      - The pair is pfet_01v8_lvt with its n-well on the common source.
      - Row ``cs_headroom`` (VIN minus the common source, at least 0.15 V, at
        0 and 10 mA, every corner and input). The planted fault
-       ``pair_standard_vt`` puts the pair back on pfet_01v8 and must fail it.
+       ``pair_standard_vt`` puts the pair back on pfet_01v8. It failed that
+       row until the accuracy deck grew too slow under it, and now must
+       fail the amplifier's own gain row ``ea_gain_db`` (54 dB at the floor
+       bias) in the amplifier's configuration.
    * - R2
      - A pass device of W/L 1,400 carries only about 4 mA at ss, -40 C and
        VSD = 0.28 V.
