@@ -38,11 +38,12 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 |---|---|
 | br_error_amp | pfet_01v8_lvt input pair in two halves a side, PMOS tail, NMOS folding sinks at 1.5 times the tail, NMOS cascodes, cascoded PMOS mirror load |
 | br_sense_mirror | two sense fingers with their own source pin (VINS) and their drain held at VOUT, floor mirror (two thirds of IBIAS, brought out as FI), summing diode for the floor and the sense current, bias legs for VBP, VCP and VCN (a cascode replica on a sink replica), enable inverter and shunts |
-| br_fast_path | load-edge boost: a 1.15 pF MIM into a ground-referred string, whose falling-side diode is copied eight times into the summing node VBN beside diode units that cancel the copies' standing current; unload pull-up: a 3.5 pF MIM into a diode, two copies against a keeper of six, mirrored twelve times onto the pass gate; cut-off detectors with the gate hold and the output sink |
-| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 2.8 kOhm res_high_po, gate pull-up while disabled |
+| br_fast_path | load-edge boost: a 1.15 pF MIM into a ground-referred string, whose falling-side diode is copied eight times into the summing node VBN beside diode units that cancel the copies' standing current; unload pull-up: a 3.5 pF MIM into a diode, two copies against a keeper of six, mirrored twelve times onto the pass gate through a switch that limits its current to about 56 to 123 uA; cut-off detectors with the gate hold and the output sink |
+| br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 2.6 kOhm res_high_po, gate pull-up while disabled |
 | br_divider | res_high_po divider of eight 16.75 kOhm units 1.41 um wide, interdigitated with end dummies; its ground pin is VSS because ngspice ties every net named GND to node 0 |
 | br_boost | slew boost: a pfet_01v8_lvt pair on FB and REF in its own n-well, a keeper, and a mirror that adds up to 0.7 I_B to the summing node while FB is more than about 10 mV above REF |
 | br_input_edge | input-edge path: a 1.8 pF MIM from VIN into a ground-referred string idling at 50 nA, whose two diodes are copied twice onto intermediate diodes with bleeds of 1.5 times the copies, mirrored six times onto the pass gate as a pull-up on a rising input and a pull-down on a falling one |
+| br_limit | current limit: a sense finger of its own on the pass gate, a tenth of its current against twelve floor units (4 uA), and the excess mirrored with a gain of 6 onto the pass gate as a pull-up |
 
 `bombo_rail_open` brings out the pass device's supply (VINP), the sense fingers' source (VINS) and the divider's ground (GDV) besides the split FB, so that the benches read those currents at sources of their own. `bombo_rail` ties them to VIN, VIN and GND.
 
@@ -108,21 +109,23 @@ The rows that miss stay in `signoff/pending` with their figures, and `doc/design
 
 `signoff run signoff/crossings.toml` (CR) holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. There the worst figures are undershoot 254.7 mV from 0.1 mA (ss, 105 C, 1.7 V, against the 250 mV target, missed) and 405.9 mV from no load (the same corner), gain margin 12.8 dB with 470 pF (ss, -40 C, passives high, 1.95 V, 7.4 dB with the former 5.6 kOhm Rz), phase margin 47.4 degrees with 470 pF, supply rejection at 10 kHz 38.5 dB, folding nodes 3 mV above 4 kT/q (ff, -40 C) and start-up in 43.6 us (ss, -40 C, passives high). The rows that miss there are listed in `signoff/pending` too.
 
-Three circuit faults and one layout fault are planted as patches that the sign-off applies to a copy. pair_standard_vt (the input pair as pfet_01v8) must fail cs_headroom, cc_one_unit (Cc as one MIM unit in place of four) must fail model_step_target, boost_sixteen (the load-edge boost drawn with sixteen copies of its sensor diode in place of eight) must fail zero_ringing_load, and divider_tap_wrong_bar must fail the divider's LVS. The first three fail their rows in SR, and the last fails LVS in the divider's own configuration.
+Four circuit faults and one layout fault are planted as patches that the sign-off applies to a copy. In SR, cc_one_unit (Cc as one MIM unit in place of four) must fail model_step_target, boost_sixteen (the load-edge boost drawn with sixteen copies of its sensor diode in place of eight) must fail zero_ringing_load, and limit_threshold_low (the current limit's threshold at a third, an onset near 6 mA) must fail output_12m_low. pair_standard_vt (the input pair as pfet_01v8) must fail the amplifier's gain row in its own configuration: in SR it failed cs_headroom, but the accuracy deck took over seven minutes a corner under it. divider_tap_wrong_bar must fail the divider's LVS in the divider's configuration.
 
 ## Layout
 
-`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the five GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block.
+`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the seven GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block, at commit f9c4a05.
 
 | Block | Configuration | Area | Block row | Worst |
 |---|---|---|---|---|
-| br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 63.7 dB |
-| br_sense_mirror | `signoff/br_sense_mirror.toml` | 5,225 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.996 |
-| br_fast_path | `signoff/br_fast_path.toml` | 10,553 um2 | bias added to a summing diode while the output falls at 1 V/us, at least 10 uA | 21.3 uA (its run on commit 5f22d05, after the bench took FI at IBIAS) |
+| br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 61.9 dB |
+| br_sense_mirror | `signoff/br_sense_mirror.toml` | 5,225 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.983 |
+| br_fast_path | `signoff/br_fast_path.toml` | 10,553 um2 | bias added to a summing diode while the output falls at 1 V/us, at least 10 uA | 21.7 uA |
 | br_divider | `signoff/br_divider.toml` | 1,813 um2 | ratio error at 3 sigma of 30 samples, within 0.4% | 0.125% |
 | br_boost | `signoff/br_boost.toml` | 1,127 um2 | added bias with FB 40 mV above REF, at least 0.1 uA; and at FB = REF, at most 1 nA | 0.221 uA; 0.010 nA |
+| br_input_edge | `signoff/br_input_edge.toml` | 2,632 um2 | gate charge within a 1 us, 0.25 V input edge, as a share of K.C_S.dVIN, at least 40% | 42.7% |
+| br_limit | `signoff/br_limit.toml` | 2,096 um2 | gate pull-up with 60 uA in the limiter's sense finger, at least 50 uA | 121.1 uA |
 
-Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The boost's pair is a common-centroid quad in its own n-well on its common source. The fast path holds the detectors and their two MIM capacitors (1.15 and 3.5 pF) that the sense mirror held before, so the sense mirror now meets its 15,000 um2 stretch area. The string's bias nodes in the fast path carry tens of nanoamperes, so their devices sit at the ends of their rows with short trunks: a few femtofarads of wiring there took much of the boost in the first drawing. The pass device, Cc and Rz are estimated at 5,800 to 8,800 um2 (doc/design_notes.md).
+Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The boost's pair is a common-centroid quad in its own n-well on its common source. The fast path holds the detectors and their two MIM capacitors (1.15 and 3.5 pF) that the sense mirror held before, so the sense mirror now meets its 15,000 um2 stretch area. The string's bias nodes in the fast path carry tens of nanoamperes, so their devices sit at the ends of their rows with short trunks: a few femtofarads of wiring there took much of the boost in the first drawing. The input-edge path and the current limit are NMOS rows under VIN well rows, with a tap strip between sections, because the latch-up rule asks a substrate tap within 15 um of every device. The pass device, Cc and Rz are estimated at 5,800 to 8,800 um2 (doc/design_notes.md).
 
 ## Running
 
@@ -131,7 +134,7 @@ You need the tools that the machine image provides: ngspice, Icarus Verilog, Ver
 | Command | What it does |
 |---|---|
 | `make test` | runs the measurement tests and `make model-test`, draws the core, prints `signoff/pending`, then `signoff run` whole on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or `ERROR` |
-| `make layout` | draws br_error_amp, br_sense_mirror, br_fast_path, br_divider, br_boost and br_input_edge into `build/gds/` |
+| `make layout` | draws br_error_amp, br_sense_mirror, br_fast_path, br_divider, br_boost, br_input_edge and br_limit into `build/gds/` |
 | `make sim` | start-up from EN and a 5 mA load at tt (`make sim CORNER=ff_hot` for another corner), printing its figures |
 | `make model-test` | runs the model's testbench in Verilator and in Icarus Verilog with each corner's parameters |
 | `make model-params` | reruns the model bench at each corner and writes `model/params/` |
@@ -155,11 +158,15 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 | startup_step | EN raised at no load; a second run starts a 0 to 10 mA edge 3 us after the first run's output entered its 2% window | entry_us, delay_us, undershoot_mv |
 | boost_dc | br_boost alone, FB swept about REF (its own configuration) | boost_on_ua, boost_off_na |
 | input_edge_charge | br_input_edge alone, the input ramped from 1.7 to 1.95 V in 1 us and back, the pass gate held 0.65 V below it (its own configuration) | rise_share_pct, fall_share_pct, edge_share_pct, rise_tail_pct, fall_tail_pct, idle_gate_na |
+| limit_pull | br_limit alone, its sense finger's current swept (its own configuration) | pull_60u_ua, pull_20u_na, onset_ma |
+| short | 10 mA, the output shorted to ground through 0.1 Ohm from 20 to 40 us with 100 ns ramps, then released into the load of parameter release (10 mA) | iin_short_ma (mean from 22 to 40 us), iin_peak_ma, release_peak_v, release_low_v, vout_after_release_v (20 us after release) |
+| overload | operating points at 12 mA at 1.7, 1.8 and 1.95 V | vout_12m_max_v, vout_12m_min_v |
+| limit_loop | the current limit's loop broken at its sense finger's gate, in a short through 0.1 Ohm or with a 40 Ohm load (parameter rload) | limit_iin_ma, limit_vout_v, limit_low_db, limit_ugf_mhz, limit_pm_deg, limit_gm_db |
 | psrr | AC on VIN at 10 mA; parameter load | psrr_10k_db, psrr_1m_db |
 | iq | transient, enabled, no load | iq_ua, the current of the VIN source alone |
 | noise | .noise at 10 mA, 10 Hz to 100 kHz | vn_uvrms |
 | function | EN held low, then raised, then a 5 mA load | vout_v, start_us, peak_v, off_margin_v |
-| line | the input from 1.7 to 1.95 V and back in 1 us edges, at 0.1 and 10 mA | line_step_mv |
+| line | the input from 1.7 to 1.95 V and back in 1 us edges; parameter load (0, 0.1 and 10 mA) | line_step_mv |
 | model | command bench `model/model_bench.py`: block runs write the model's parameters, then the transistors and the model take the 0.1 to 10 mA step at 1.7 V | model_undershoot_mv, transistor_undershoot_mv, undershoot_error_pct, model_overshoot_mv, transistor_overshoot_mv |
 
 Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The ringing ratio is the output's total travel over that window (5 us at most), counting only swings larger than 5 mV, divided by the travel of one dip and its return, so a clean dip reads 1. `op_stepped` counts the sweep points that needed gmin or source stepping and `op_fallbacks` those that fell back to a transient operating point, which can leave a detector in a false state. The rebound is how far the output passes its level before the load edge while loaded, or falls below its loaded level after the unload edge, so ringing shows. The accuracy and offset decks give the operating point a guess (VOUT 1.4 V, FB 0.7 V), because under the sign-off's HSPICE-compatible mode every sweep point is solved afresh and without it each went through gmin stepping. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
@@ -169,4 +176,4 @@ Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three
 - `doc/datasheet.md` is the datasheet, with its curves drawn by `doc/plot_datasheet.py`.
 - `doc/design_review.rst` lists the cases that broke the plan, with their fixes and the rows that cover them.
 - `doc/design_notes.md` lists the design failures met while building, with their causes and fixes, and the area estimate of br_pass.
-- `doc/br_error_amp.png`, `doc/br_sense_mirror.png`, `doc/br_fast_path.png`, `doc/br_divider.png` and `doc/br_boost.png` are pictures of the drawn blocks, generated by `layout/picture.py`.
+- `doc/br_error_amp.png`, `doc/br_sense_mirror.png`, `doc/br_fast_path.png`, `doc/br_divider.png`, `doc/br_boost.png`, `doc/br_input_edge.png` and `doc/br_limit.png` are pictures of the drawn blocks, generated by `layout/picture.py`.

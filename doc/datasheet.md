@@ -1,6 +1,6 @@
 # bombo-rail datasheet
 
-bombo-rail is a capacitor-less low-dropout regulator in SKY130 for an always-on domain. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input into 10 to 470 pF, and holds the output within ±2% without trim over process, supply, temperature and mismatch. Two sense fingers beside the pass device copy its current at 1:250 into the error amplifier's bias, on top of a floor of two thirds of IBIAS, so the regulator draws about 20 uA at no load and its loop is fast at full load. On a load edge a capacitive slope sensor raises the amplifier's bias, so the amplifier moves the gate faster and the output does not ring. On an unload edge a pull-up helps the gate rise, and after an unload edge to no load a cut-off detector holds the gate near its no-load value and a 10 uA sink discharges the output. A slew boost raises the amplifier's bias while the output is more than about 20 mV high.
+bombo-rail is a capacitor-less low-dropout regulator in SKY130 for an always-on domain. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input into 10 to 470 pF, and holds the output within ±2% without trim over process, supply, temperature and mismatch. Two sense fingers beside the pass device copy its current at 1:250 into the error amplifier's bias, on top of a floor of two thirds of IBIAS, so the regulator draws about 20 uA at no load and its loop is fast at full load. On a load edge a capacitive slope sensor raises the amplifier's bias, so the amplifier moves the gate faster and the output does not ring. On an unload edge a pull-up helps the gate rise, and after an unload edge to no load a cut-off detector holds the gate near its no-load value and a 10 uA sink discharges the output. A slew boost raises the amplifier's bias while the output is more than about 20 mV high. An input-edge path moves the pass gate with the input's fast edges, and a current limit holds a shorted output near 35 mA and lets it return cleanly.
 
 A real-number SystemVerilog model (`model/bombo_rail.sv`) stands in for the transistors in chip-level simulation. Its parameters come from block simulations at each corner (see [Model](#model)).
 
@@ -19,7 +19,7 @@ A real-number SystemVerilog model (`model/bombo_rail.sv`) stands in for the tran
                                                    └──────────┘
 ```
 
-The error amplifier is a folded cascode with a pfet_01v8_lvt input pair. The pass device is 500 fingers of pfet_01v8, 3.6/0.35 um, compensated by 11.6 pF of MIM capacitance in series with 2.8 kOhm. The divider is eight res_high_po units and halves the output. The slew boost (br_boost) is a small pfet_01v8_lvt pair on FB and REF that adds to the amplifier's bias.
+The error amplifier is a folded cascode with a pfet_01v8_lvt input pair. The pass device is 500 fingers of pfet_01v8, 3.6/0.35 um, compensated by 11.6 pF of MIM capacitance in series with 2.6 kOhm. The divider is eight res_high_po units and halves the output. The slew boost (br_boost) is a small pfet_01v8_lvt pair on FB and REF that adds to the amplifier's bias. The input-edge path (br_input_edge) senses the input's slope through 1.8 pF into a ground-referred string and pushes a copy of it into the pass gate in both directions, so the gate follows fast input edges at light load. The current limit (br_limit) has a sense finger of its own beside the pass device, and above about 20 mA of pass current it pulls the gate up with a gain of 6 on the excess.
 
 ## Pins
 
@@ -176,7 +176,7 @@ The parameters come from block runs at the corner through the same extracted net
 
 `make model-test` runs `model/tb_bombo_rail.sv` in Verilator and Icarus Verilog at each corner's parameters. It checks start-up, the load step and back, a line step, 1.5 V at 10 mA and EN low against bounds from the parameters, and fails on any output that is not finite.
 
-The model agrees with the transistors on the nominal design within 25% on undershoot (15.2% at ff_hot in SR), but it is not a tool for sizing the fast path or Cc. Its load-edge boost waits for the sensor's turn-on charge and then enters the bias's own lag, and the charge that the fast-path run measures already holds part of that lag, so the model's undershoot errs high (design notes). It does not hold the cut-off detectors, the gate hold, the output sink or the slew boost, so it does not follow the settling after an unload edge to no load, and it has no load capacitance other than 100 pF. It overshoots 27 to 46 mV more than the transistors on the unload edge in the model bench of SR, and settles more slowly there. It also holds 1.4 V at 1.5 V and 10 mA, where the transistors give 1.387 to 1.398 V in the model bench's regulator run in SR, because the amplifier's gain falls near its floor and the model's does not.
+The model agrees with the transistors on the nominal design within 25% on undershoot (15.2% at ff_hot in SR), but it is not a tool for sizing the fast path or Cc. Its load-edge boost waits for the sensor's turn-on charge and then enters the bias's own lag, and the charge that the fast-path run measures already holds part of that lag, so the model's undershoot errs high (design notes). It does not hold the cut-off detectors, the gate hold, the output sink or the slew boost, so it does not follow the settling after an unload edge to no load, and it has no load capacitance other than 100 pF. It does not hold the input-edge path either, so its line step at light load is the circuit's without that path, and it has no current limit: its pass device follows its I-V law into a short, and its output after a short's release is not the circuit's. Its unload pull-up has no current limit, so on a fast rise it pulls the gate harder than the circuit's, whose switch caps the pull-up near 56 to 123 uA. It overshoots 27 to 46 mV more than the transistors on the unload edge in the model bench of SR, and settles more slowly there. It also holds 1.4 V at 1.5 V and 10 mA, where the transistors give 1.387 to 1.398 V in the model bench's regulator run in SR, because the amplifier's gain falls near its floor and the model's does not.
 
 ## Area
 
@@ -209,3 +209,5 @@ The pass device's 500 fingers take about 3,000 um2 with taps and a guard ring, a
 - Noise is a .noise estimate, and the 1 MHz rejection misses its stretch figure.
 - The model covers the behaviour listed above and no other. It has no noise, no supply rejection beyond the line term and Cgs, and no temperature dependence beyond its corner's parameters.
 - Start-up is shown at no load, and with a 10 mA load edge 3 us after the output enters its window.
+- The short and its release are run without mismatch samples, and the release into no load misses its stretch row at tt. The current limit's loop has less than 10 dB of gain margin in a short at ff_hot (stretch row).
+- The input-edge path has no row of its own on its idle current into the gate, and no supply-ripple bench was run with it.
