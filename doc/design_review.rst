@@ -575,8 +575,14 @@ crossings configuration runs them too, except those of the model in
      - ``benches/operating_points.py`` counts, after each run of the
        accuracy deck, the points that needed stepping (``op_stepped``) and
        those that fell back to a transient (``op_fallbacks``). It is
-       tested in ``tests/run_operating_point_check.py``.
-     - Row ``op_fallbacks``, zero in every sample at every corner.
+       tested in ``tests/run_operating_point_check.py``. With the input-edge
+       path and the current limit in, the decks guess every named inner
+       node, as an offset from vdd where it follows VIN (design notes:
+       operating points of the accuracy deck with the limiter in).
+     - Row ``op_fallbacks``, zero in every sample at every corner. The
+       sign-off also notes any other deck whose operating point fell back;
+       none did in SR on commit 7d0d7b7 but the line deck at ss_cold and
+       10 mA, which now takes the guess too.
    * - R6
      - 0 to 10 mA and back with 1 us edges into 10 pF: 415 mV undershoot
        (ff_hot, 1.95 V), 388 mV overshoot (ss_cold), and 324 mV low 3 us

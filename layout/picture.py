@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["br_error_amp", "br_divider", "br_sense_mirror", "br_fast_path", "br_boost", "br_input_edge"]
+CELLS = ["br_error_amp", "br_divider", "br_sense_mirror", "br_fast_path", "br_boost", "br_input_edge", "br_limit"]
 WIDTH = 800
 
 # layer, datatype, fill colour, dither pattern, from the bottom up

@@ -1,10 +1,10 @@
 # bombo-rail
 
-bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 10 to 470 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. Two sense fingers beside the pass device copy its current at 1:250, and that copy adds to a floor of two thirds of IBIAS, so the amplifier's tail idles at 0.9 uA at no load and its bias grows about 60 times at full load (load-tracking adaptive bias). One fast path (br_fast_path) acts on load edges. While the output falls fast, a capacitive slope sensor raises the amplifier's bias, so the amplifier itself pulls the gate down and no second path drives the gate, and the output does not ring. While the output rises fast, a pull-up on the pass gate helps the amplifier, and after an unload edge to no load, cut-off detectors hold the pass gate near its no-load value and switch a 10 uA sink onto the output. A slew boost raises the amplifier's bias while the output is more than about 20 mV high.
+bombo-rail is a capacitor-less low-dropout regulator in SKY130. It supplies 1.4 V at 0 to 10 mA from a 1.7 to 1.95 V input to an always-on domain with 10 to 470 pF of load capacitance, within ±2% untrimmed over corners and mismatch. A PMOS-input folded-cascode error amplifier drives a 500-finger pfet_01v8 pass device with Miller RC compensation. Two sense fingers beside the pass device copy its current at 1:250, and that copy adds to a floor of two thirds of IBIAS, so the amplifier's tail idles at 0.9 uA at no load and its bias grows about 60 times at full load (load-tracking adaptive bias). One fast path (br_fast_path) acts on load edges. While the output falls fast, a capacitive slope sensor raises the amplifier's bias, so the amplifier itself pulls the gate down and no second path drives the gate, and the output does not ring. While the output rises fast, a pull-up on the pass gate helps the amplifier, and after an unload edge to no load, cut-off detectors hold the pass gate near its no-load value and switch a 10 uA sink onto the output. A slew boost raises the amplifier's bias while the output is more than about 20 mV high. An input-edge path (br_input_edge) moves the pass gate with the input's fast edges, so the output holds through input edges at light load, and a current limit (br_limit) on a sense finger of its own holds a shorted output near 35 mA.
 
-The error amplifier, the sense mirror, the fast path, the divider and the slew boost are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
+The error amplifier, the sense mirror, the fast path, the divider, the slew boost, the input-edge path and the current limit are drawn by `layout/draw_core.py` and simulated from their extracted netlists. The pass device with Cc and Rz stays a schematic.
 
-For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog model of the regulator with ports vin, iload, en, vout and iq. It follows the output against load, input, enable and time through two nodes, the pass gate and the output, with the amplifier's bias-limited slew, the load-edge boost of its bias and the unload pull-up. Its parameters come from block runs at each corner through the extracted netlist, and its undershoot on the 0.1 to 10 mA step lies within 25% of the transistors at every corner (15.2% at ff_hot). `doc/datasheet.md` gives the electrical characteristics, the accuracy budget, the main curves and the model's use and limits.
+For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog model of the regulator with ports vin, iload, en, vout and iq. It follows the output against load, input, enable and time through two nodes, the pass gate and the output, with the amplifier's bias-limited slew, the load-edge boost of its bias and the unload pull-up. Its parameters come from block runs at each corner through the extracted netlist, and its undershoot on the 0.1 to 10 mA step lies within 25% of the transistors at every corner (12.1% at ff_hot in SR). `doc/datasheet.md` gives the electrical characteristics, the accuracy budget, the main curves and the model's use and limits.
 
 ```
  VIN ──────────┬──────────────────────┬─────────────────────┐
@@ -51,75 +51,95 @@ The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire c
 
 ## Results
 
-Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) within `.ci/run` on a clean clone of commit c43ec81. In it br_error_amp, br_sense_mirror, br_fast_path, br_divider and br_boost are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run.
+Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) on commit 7d0d7b7, or, where a table says so, `signoff run signoff/crossings.toml` (CR) on the same commit. In it br_error_amp, br_sense_mirror, br_fast_path, br_divider, br_boost, br_input_edge and br_limit are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run. The commit after it (3ec9887) gives the line deck an operating-point guess; the final CI run's figures are those of `.ci/run` below.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4086 V | tt, mean + 3 sigma | SR | met |
-| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3911 V | ff_hot, mean - 3 sigma | SR | met |
+| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4171 V | ss_cold, mean + 3 sigma | SR | met |
+| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3742 V | ss_cold, mean - 3 sigma | SR | met (see below) |
 | Divider current | at least 8 uA | 8.70 uA | ff_hot | SR | met |
-| Load regulation | at most 1 mV/mA | 0.069 mV/mA | ff_hot | SR | met |
-| Offset sigma at 10 mA | at most 1.5 mV | 1.116 mV | tt, 30 samples | SR | met |
-| Offset sigma at no load | at most 1.5 mV | 1.092 mV | tt, 30 samples | SR | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 240.7 mV | ff_hot, 1.7 V | SR | met |
-| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 193.0 mV | ff_hot, 1.7 V | SR | met |
-| Settling after the load edge, 10 mV | at most 5 us | 1.39 us | ff_hot, 1.7 V | SR | met |
-| Settling after the unload edge, 10 mV | at most 5 us | 3.73 us | ff_hot, 1.7 V | SR | met |
-| Rebound past the level before an edge, 0.1 mA (design row) | at most 50 mV | 1.1 mV | ff_hot, 1.7 V | SR | met |
-| Phase margin, 0 to 10 mA | at least 45 deg | 72.8 deg | ff_hot, 1.95 V | SR | met |
-| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 23.1 dB | ss_cold, 1.95 V | SR | met |
-| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 37.0 dB | ff_hot, 1.7 V | SR | met |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 0.7 dB | ff_hot, 1.7 V | SR | missed |
-| Quiescent current, no load | at most 25 uA (design target 21 uA) | 20.7 uA | tt, 1.95 V | SR | met |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 56.2 uVrms | ff_hot | SR | met |
+| Load regulation | at most 1 mV/mA | 0.128 mV/mA | ff_hot | SR | met |
+| Offset sigma at 10 mA | at most 1.5 mV | 1.059 mV | tt, 30 samples | SR | met |
+| Offset sigma at no load | at most 1.5 mV | 1.086 mV | tt, 30 samples | SR | met |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 227.4 mV | ff_hot, 1.7 V | SR | met |
+| Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 201.8 mV | ff_hot, 1.7 V | SR | met |
+| Settling after the load edge, 10 mV | at most 5 us | 1.19 us | ff_hot, 1.7 V | SR | met |
+| Settling after the unload edge, 10 mV | at most 5 us | 3.05 us | ff_hot, 1.7 V | SR | met |
+| Rebound past the level before an edge, 0.1 mA (design row) | at most 50 mV | 2.6 mV | ff_hot, 1.95 V | SR | met |
+| Phase margin, 0 to 10 mA | at least 45 deg | 60.5 deg | ss_cold, 1.95 V | SR | met |
+| Gain margin, 0 to 10 mA (design row) | at least 10 dB | 22.9 dB | ff_hot, 1.95 V | SR | met |
+| Supply rejection at 10 kHz, 10 mA | at least 35 dB | 40.8 dB | ff_hot, 1.7 V | SR | met |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 1.5 dB | ff_hot, 1.7 V | SR | missed |
+| Quiescent current, no load | at most 25 uA (design target 21 uA) | 20.48 uA | tt, 1.95 V | SR | met |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 53.1 uVrms | ff_hot | SR | met |
 | Output after start-up and 5 mA | 1.372 to 1.428 V | 1.400 V | every corner | SR | met |
-| Start-up time from EN | at most 100 us | 37.0 us | ss_cold | SR | met |
+| Start-up time from EN | at most 100 us | 34.4 us | ss_cold | SR | met |
 | Start-up peak | at most 1.7 V | 1.401 V | tt | SR | met |
-| Model undershoot against the transistors | at most 25% | 15.2% | ff_hot (model 277.4 mV, transistors 240.7 mV) | SR | met |
-| Transistor undershoot in the model bench (design row) | at most 250 mV | 240.7 mV | ff_hot, 1.7 V | SR | met |
-| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 186.7 mV | ff_hot, 0.1 mA | SR | met |
-| VIN minus the pair's common source | at least 0.15 V | 0.250 V | ss_cold | SR | met |
-| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.171 V | ss_cold | SR | met |
-| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.009 V | ff_hot | SR | met |
-| Sense ratio at 10 mA | 0.75 to 1.25 | 0.996 | ss_cold | SR | met |
+| Model undershoot against the transistors | at most 25% | 12.1% | ff_hot (model 255.0 mV, transistors 227.4 mV) | SR | met |
+| Transistor undershoot in the model bench (design row) | at most 250 mV | 227.4 mV | ff_hot, 1.7 V | SR | met |
+| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 91.1 mV | ff_hot, 0.1 mA | SR | met |
+| VIN minus the pair's common source | at least 0.15 V | 0.204 V | ss_cold | SR | met |
+| Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.081 V | ss_cold | SR | met |
+| Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.029 V | ff_hot | SR | met |
+| Sense ratio at 10 mA | 0.75 to 1.25 | 0.982 | ss_cold | SR | met |
 | Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | SR | met |
 | Sweep points that fall back to a transient operating point (design row) | 0 | 0 | every sample at every corner | SR | met |
+
+The lowest output holds by 2.2 mV: at ss_cold three of the 30 samples sit 20 to 24 mV low at no load and 1.95 V, because the input-edge path's bleed falls below its idle copy in those samples and the path pulls the pass gate up at rest (design notes: the input-edge path at rest under mismatch). The run on commit 3164f62, whose samples drew other values, read 1.3876 and 1.4068 V.
 
 The rows below are the project's own for the one fast path: the ringing ratio after each load edge, the steps from no load with 10 pF and 470 pF, the design's targets on the margins of the specification's rows, and rejection at light load. The figures before come from the light-load revision (commit f5e918a), from runs of the step deck with `low` and `cl` as parameters and of the rejection deck with the load as a parameter, with the core extracted at the three corners and both inputs.
 
 | Row | Limit | Before | Now, worst | Where | Run | Status |
 |---|---|---|---|---|---|---|
-| Ringing ratio, 0.1 to 10 mA and back, 10, 100 and 470 pF | at most 1.5 | 1.14 to 2.90 | 1.26 | ff_hot, 10 pF, unload, 1.95 V | SR | met |
-| Ringing ratio, 0 to 10 mA and back, 100 and 470 pF | at most 1.5 | 1.71 to 3.63 | 1.21 | ff_hot, 470 pF, load edge, 1.95 V | SR | met |
-| Ringing ratio, 0 to 10 mA and back, 10 pF, load edge | at most 1.5 | | 1.34 | ff_hot, 1.95 V | SR | met |
-| Ringing ratio, 10 to 0 mA, 10 pF | at most 1.5 | | 1.82 | ss_cold, 1.95 V | SR | missed, pending |
-| Undershoot, 0 to 10 mA, 10 and 470 pF | at most 300 mV | 415 mV at 10 pF | 432.0 mV | ff_hot, 470 pF, 1.7 V | SR | missed, pending |
-| Overshoot, 10 to 0 mA, 10 and 470 pF | at most 300 mV | 388 mV at 10 pF | 438.1 mV | tt, 10 pF, 1.7 V | SR | missed, pending |
-| Settling after the 0 to 10 mA edge, 10 and 470 pF | at most 5 us | | 1.43 us | ff_hot, 10 pF, 1.7 V | SR | met |
-| Settling after the 10 to 0 mA edge, 10 and 470 pF | at most 5 us | | 15.5 us | ff_hot, 470 pF, 1.7 V | SR | missed, pending |
-| Model undershoot error (target) | at most 15% | 24.2% | 15.2% | ff_hot | SR | missed, pending |
-| Start-up time from EN (target) | at most 50 us | 88.5 us | 37.0 us | ss_cold | SR | met |
-| Rejection at 10 kHz and 10 mA (target) | at least 40 dB | 36.95 dB | 37.0 dB | ff_hot, 1.7 V | SR | missed, pending |
-| Folding nodes above 4 kT/q (target) | at least 20 mV | 8 mV | 8.8 mV | ff_hot | SR | missed, pending |
-| Rejection at 10 kHz, 0 and 0.1 mA | at least 13 dB (stretch 20 dB) | 13.4 to 19.2 dB | 14.6 dB | ff_hot, no load, 1.7 V | SR | met, stretch missed |
+| Ringing ratio, 0.1 to 10 mA and back, 10, 100 and 470 pF | at most 1.5 | 1.14 to 2.90 | 1.22 | ff_hot, 470 pF, load edge, 1.95 V | SR | met |
+| Ringing ratio, 0 to 10 mA and back, 10, 100 and 470 pF | at most 1.5 | 1.71 to 3.63 | 1.28 | ff_hot, 470 pF, load edge, 1.95 V | SR | met |
+| Undershoot, 0 to 10 mA, 10 and 470 pF | at most 300 mV | 415 mV at 10 pF | 419.7 mV | ff_hot, 470 pF, 1.7 V | SR | missed, pending |
+| Overshoot, 10 to 0 mA, 10 and 470 pF | at most 300 mV | 388 mV at 10 pF | 323.4 mV | ff_hot, 10 pF, 1.95 V | SR | missed, pending |
+| Settling after the 0 to 10 mA edge, 10 and 470 pF | at most 5 us | | 1.21 us | ff_hot, 470 pF, 1.7 V | SR | met |
+| Settling after the 10 to 0 mA edge, 10 and 470 pF | at most 5 us | | 15.1 us | tt, 470 pF, 1.7 V | SR | missed, pending |
+| Model undershoot error (target) | at most 15% | 24.2% | 12.1% | ff_hot | SR | met |
+| Start-up time from EN (target) | at most 50 us | 88.5 us | 34.4 us | ss_cold | SR | met |
+| Rejection at 10 kHz and 10 mA (target) | at least 40 dB | 36.95 dB | 40.8 dB | ff_hot, 1.7 V | SR | met |
+| Folding nodes above 4 kT/q (target) | at least 20 mV | 8 mV | 29.1 mV | ff_hot | SR | met |
+| Rejection at 10 kHz, 0 and 0.1 mA | at least 13 dB (stretch 20 dB) | 13.4 to 19.2 dB | 14.7 dB | ff_hot, no load, 1.7 V | SR | met, stretch missed |
 
-The steps from no load at 100 pF stay unmet: undershoot 409.7 mV at ff_hot and 1.7 V (320 mV before), the same step 3 us after start-up 409.7 mV (314 mV before), and settling after unloading to no load 5.29 us at ss_cold and 1.7 V. Settling after the 10 to 0.1 mA edge with 470 pF takes 5.17 us at ff_hot, 1.95 V (5.65 us before). Overshoot from 0 mA at 100 pF is 225.9 mV and settling after the 0 to 10 mA edge 1.43 us, both met. Phase margin with 10 pF and 470 pF is at least 48.3 degrees and gain margin at least 16.4 dB, and with 1 nF the margin falls to 35.0 degrees (stretch row). The stretch row edge_phase_margin holds the loop with 4 uA drawn from the load-edge sensor, as a 3.5 V/us fall draws it, and finds no 45 degree margin at any corner, so the boosted state would not be stable if it lasted. It lasts only while the output falls, when the pass current rises with it, and the ringing rows show no ringing on any load edge into 100 pF.
+The steps from no load at 100 pF stay unmet: undershoot 393.3 mV at ff_hot and 1.7 V (320 mV before), the same step 3 us after start-up 393.9 mV (314 mV before), and settling after unloading to no load 5.30 us at ff_hot and 1.7 V. Settling after the 10 to 0.1 mA edge with 470 pF takes 5.31 us at ff_hot, 1.95 V (5.65 us before). Overshoot from 0 mA at 100 pF is 246.1 mV, within its 250 mV target, and settling after the 0 to 10 mA edge 1.19 us. Phase margin with 10 pF and 470 pF is at least 47.6 degrees and gain margin at least 17.7 dB, and with 1 nF the margin falls to 34.4 degrees (stretch row). The stretch row edge_phase_margin holds the loop with 4 uA drawn from the load-edge sensor, as a 3.5 V/us fall draws it, and finds no 45 degree margin at any corner, so the boosted state would not be stable if it lasted. It lasts only while the output falls, when the pass current rises with it, and the ringing rows show no ringing on any load edge.
 
-The rows that miss stay in `signoff/pending` with their figures, and `doc/design_notes.md` records the attempts for each. The rows from the gain margin down in the first table, the no-load offset, the rebound rows, the 250 mV step and line targets, the 21 uA quiescent target and every row of the second table are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz and phase margin at 1 nF are stretch rows and gate nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection.
+The rows below are the project's own for input edges and the short, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`. Before is commit 4c159ee, before the input-edge path and the current limit, from runs of the line deck at each load and of the short deck with the core extracted.
 
-`signoff run signoff/crossings.toml` (CR) holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. There the worst figures are undershoot 254.7 mV from 0.1 mA (ss, 105 C, 1.7 V, against the 250 mV target, missed) and 405.9 mV from no load (the same corner), gain margin 12.8 dB with 470 pF (ss, -40 C, passives high, 1.95 V, 7.4 dB with the former 5.6 kOhm Rz), phase margin 47.4 degrees with 470 pF, supply rejection at 10 kHz 38.5 dB, folding nodes 3 mV above 4 kT/q (ff, -40 C) and start-up in 43.6 us (ss, -40 C, passives high). The rows that miss there are listed in `signoff/pending` too.
+| Row | Limit | Before | Now, worst | Where | Run | Status |
+|---|---|---|---|---|---|---|
+| Line step at 0 mA | at most 100 mV | 204.4 mV (ff_hot) | 82.0 mV | ff_hot | SR | met |
+| Line step at 0.1 mA | at most 100 mV | 178.5 mV (ff_hot) | 91.1 mV | ff_hot | SR | met |
+| Line step at 10 mA | at most 100 mV | 35.2 mV (ff_hot) | 35.3 mV | ff_hot | SR | met |
+| Rejection at 10 kHz, 0 and 0.1 mA (stretch) | at least 35 dB | 14.6 dB (SR on c43ec81) | 14.7 dB | ff_hot, no load, 1.7 V | SR | missed |
+| Input current with the output shorted, mean of 22 to 40 us | at most 40 mA | 86 to 148 mA | 35.2 mA | tt | SR | met |
+| Output peak after the short's release into 10 mA | at most 1.7 V | 1.75 V (ff_hot) | 1.410 V | ss_cold | SR | met |
+| Output 20 us after release into 10 mA | 1.372 to 1.428 V | | 1.4001 to 1.4004 V | every corner | SR | met |
+| Output 20 us after release into no load (stretch) | 1.372 to 1.428 V | 1.368 V (f9c4a05) | 1.3992 V | ff_hot | SR | met |
+| Ringing ratio of the release into 10 mA (stretch) | at most 1.5 | 9.7 to 18.4 (f9c4a05) | 1.53 | ff_hot | SR | missed |
+| Output at 12 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | | 1.4001 to 1.4007 V | every corner | SR | met |
+| Output at 12 mA, mean ± 3 sigma of 30 samples | 1.372 to 1.428 V | | 1.3936 to 1.4071 V | tt | SR | met |
+| Limit loop phase margin in a short and at 40 Ohm (stretch) | at least 45 deg | | 49.7 deg | ff_hot, short | SR | met |
+| Limit loop gain margin (stretch) | at least 10 dB | | 9.7 dB | ff_hot, short | SR | missed |
 
-Four circuit faults and one layout fault are planted as patches that the sign-off applies to a copy. In SR, cc_one_unit (Cc as one MIM unit in place of four) must fail model_step_target, boost_sixteen (the load-edge boost drawn with sixteen copies of its sensor diode in place of eight) must fail zero_ringing_load, and limit_threshold_low (the current limit's threshold at a third, an onset near 6 mA) must fail output_12m_low. pair_standard_vt (the input pair as pfet_01v8) must fail the amplifier's gain row in its own configuration: in SR it failed cs_headroom, but the accuracy deck took over seven minutes a corner under it. divider_tap_wrong_bar must fail the divider's LVS in the divider's configuration.
+In the short's first microseconds, before the limit acts, the input current peaks at 86.7 to 142.6 mA (printed by the short deck, no row). At CR's five corners the worst are a short of 35.4 mA (ff, -40 C), a release peak of 1.413 V, a line step of 92.2 mV (ss, 105 C, 0.1 mA) and a release ringing ratio of 1.71 (ss, -40 C, passives high).
+
+The rows that miss stay in `signoff/pending` with their figures, and `doc/design_notes.md` records the attempts for each. The rows from the gain margin down in the first table, the no-load offset, the rebound rows, the 250 mV step and line targets, the 21 uA quiescent target and every row of the second and third tables are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz, phase margin at 1 nF and the rows marked stretch gate nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection.
+
+CR holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. There the worst figures are undershoot 239.3 mV from 0.1 mA (ss, 105 C, 1.7 V) and 394.4 mV from no load (the same corner), gain margin 13.2 dB with 470 pF (ss, -40 C, passives high, 1.95 V), phase margin 46.7 degrees with 470 pF (ff, 105 C, passives low), supply rejection at 10 kHz 42.3 dB, folding nodes 23.8 mV above 4 kT/q (ff, -40 C) and start-up in 40.3 us (ss, -40 C, passives high). The rows that miss there are listed in `signoff/pending` too.
+
+Four circuit faults and one layout fault are planted as patches that the sign-off applies to a copy. In SR, cc_one_unit (Cc as one MIM unit in place of four) must fail undershoot_target (it was held against the model bench's model_step_target until that rerun took about 330 s of CI's 30 minutes), boost_sixteen (the load-edge boost drawn with sixteen copies of its sensor diode in place of eight) must fail zero_ringing_load, and limit_threshold_low (the current limit's threshold at a third, an onset near 6 mA) must fail output_12m_low. pair_standard_vt (the input pair as pfet_01v8) must fail the amplifier's gain row in its own configuration: in SR it failed cs_headroom, but the accuracy deck took over seven minutes a corner under it. divider_tap_wrong_bar must fail the divider's LVS in the divider's configuration.
 
 ## Layout
 
-`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the seven GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block, at commit f9c4a05.
+`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the seven GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block, at commit 7d0d7b7.
 
 | Block | Configuration | Area | Block row | Worst |
 |---|---|---|---|---|
 | br_error_amp | `signoff/br_error_amp.toml` | 9,215 um2 | open-loop gain at the 1 uA floor, at least 54 dB | 61.9 dB |
 | br_sense_mirror | `signoff/br_sense_mirror.toml` | 5,225 um2 | sense ratio at 10 mA of pass current, 0.75 to 1.25 | 0.983 |
-| br_fast_path | `signoff/br_fast_path.toml` | 10,553 um2 | bias added to a summing diode while the output falls at 1 V/us, at least 10 uA | 21.7 uA |
+| br_fast_path | `signoff/br_fast_path.toml` | 10,553 um2 | bias added to a summing diode while the output falls at 1 V/us, at least 10 uA | 20.7 uA |
 | br_divider | `signoff/br_divider.toml` | 1,813 um2 | ratio error at 3 sigma of 30 samples, within 0.4% | 0.125% |
 | br_boost | `signoff/br_boost.toml` | 1,127 um2 | added bias with FB 40 mV above REF, at least 0.1 uA; and at FB = REF, at most 1 nA | 0.221 uA; 0.010 nA |
 | br_input_edge | `signoff/br_input_edge.toml` | 2,632 um2 | gate charge within a 1 us, 0.25 V input edge, as a share of K.C_S.dVIN, at least 40% | 42.7% |

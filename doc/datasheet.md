@@ -48,57 +48,91 @@ The error amplifier is a folded cascode with a pfet_01v8_lvt input pair. The pas
 Min and max are taken over the three sign-off corners, tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Typ is tt, at 1.7 V where a row names both inputs. Rows that name an input were run at 1.7 and 1.95 V at each corner. Source E is the regulator with br_error_amp, br_sense_mirror, br_fast_path, br_divider and br_boost extracted from their layouts (capacitance only) and br_pass as a schematic, and M is the model.
 
 Runs:
-- SR: `signoff run signoff/bombo_rail.toml`, as `.ci/run` runs it on a clean clone of commit c43ec81.
-- CR: `signoff run signoff/crossings.toml` in the same run, five more corners.
-- BD: `signoff run signoff/br_divider.toml` in the same run, the divider block alone, extracted.
+- SR: `signoff run signoff/bombo_rail.toml` on commit 7d0d7b7.
+- CR: `signoff run signoff/crossings.toml` on the same commit, five more corners.
+- BD: `signoff run signoff/br_divider.toml` on commit 645c9c9, the divider block alone, extracted (the divider is unchanged since).
 
-The load capacitance range is that of the rows run at 10 pF and 470 pF (SR). From 0.1 mA every row holds at both ends: phase margin at least 48.3 degrees and gain margin at least 16.4 dB at every load, the step within 300 mV, settling within 5 us except after the unload edge with 470 pF (5.17 us at ff_hot, 1.95 V), and a ringing ratio of at most 1.26. From no load the steps into 10 pF and 470 pF miss their rows: undershoot up to 432 mV (470 pF), overshoot up to 438 mV (10 pF), settling after unloading to no load up to 15.5 us (470 pF) and a ringing ratio of 1.82 after unloading into 10 pF. With 1 nF the phase margin at no load falls to 35 degrees.
+The load capacitance range is that of the rows run at 10 pF and 470 pF (SR). From 0.1 mA every row holds at both ends: phase margin at least 47.6 degrees and gain margin at least 17.7 dB at every load, the step within 300 mV, settling within 5 us except after the unload edge with 470 pF (5.31 us at ff_hot, 1.95 V), and a ringing ratio of at most 1.22. From no load the steps into 10 pF and 470 pF keep a ringing ratio of at most 1.28 and settle within 1.21 us after the load edge, but miss their other rows: undershoot up to 419.7 mV (470 pF), overshoot up to 323.4 mV (10 pF, ff_hot, 1.95 V) and settling after unloading to no load up to 15.1 us (470 pF). With 1 nF the phase margin at no load falls to 34.4 degrees.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output voltage, mean ± 3 sigma of 30 samples | 0 to 10 mA, 1.7 to 1.95 V | 1.3911 | | 1.4086 | V | SR, E |
-| Output voltage, nominal | 0 to 10 mA, 1.7 to 1.95 V | 1.3990 | 1.4001 | 1.4006 | V | SR accuracy, E |
-| Load regulation | 0 to 10 mA, worst input | 0.042 | 0.042 | 0.069 | mV/mA | SR, E |
-| Line change | 1.7 to 1.95 V, worst load | 0.049 | 0.151 | 0.201 | mV | SR accuracy, E |
-| Amplifier input offset, sigma | 10 mA, 30 samples | | 1.12 | | mV | SR, E |
+| Output voltage, mean ± 3 sigma of 30 samples | 0 to 10 mA, 1.7 to 1.95 V | 1.3742 | | 1.4171 | V | SR, E |
+| Output voltage, nominal | 0 to 10 mA, 1.7 to 1.95 V | 1.3990 | 1.4002 | 1.4004 | V | SR accuracy, E |
+| Load regulation | 0 to 10 mA, worst input | 0.012 | 0.012 | 0.128 | mV/mA | SR, E |
+| Line change | 1.7 to 1.95 V, worst load | 0.192 | 0.207 | 0.254 | mV | SR accuracy, E |
+| Amplifier input offset, sigma | 10 mA, 30 samples | | 1.06 | | mV | SR, E |
 | Amplifier input offset, sigma | no load, 30 samples | | 1.09 | | mV | SR, E |
-| Amplifier input offset, mean | 10 mA, 30 samples | | -0.09 | | mV | SR, E |
+| Amplifier input offset, mean | 10 mA, 30 samples | | -0.02 | | mV | SR, E |
 | Divider current | 0 to 10 mA | 8.70 | 10.45 | 12.71 | uA | SR, E |
-| Quiescent current | no load, 1.7 to 1.95 V | | 20.2 to 20.7 | | uA | SR, E |
-| Undershoot | 0.1 to 10 mA in 1 us | 173.0 | 209.3 | 240.7 | mV | SR, E |
-| Overshoot | 10 to 0.1 mA in 1 us | 140.5 | 161.1 | 193.0 | mV | SR, E |
-| Settling to 10 mV after the load edge | | 1.07 | 1.23 | 1.39 | us | SR, E |
-| Settling to 10 mV after the unload edge | | 2.03 | 3.03 | 3.73 | us | SR, E |
-| Ringing ratio, either edge | 0.1 to 10 mA and back, 10, 100 and 470 pF | 1.00 | | 1.26 | | SR, E |
-| Undershoot | 0 to 10 mA in 1 us | 282.5 | 360.8 | 409.7 | mV | SR, E |
-| Overshoot | 10 to 0 mA in 1 us | 159.4 | 193.8 | 225.9 | mV | SR, E |
-| Settling to 10 mV after the load edge | 0 to 10 mA | 1.09 | 1.25 | 1.43 | us | SR, E |
-| Settling to 10 mV after the unload edge | 10 to 0 mA | 2.53 | 3.99 | 5.29 | us | SR, E |
-| Ringing ratio, either edge | 0 to 10 mA and back, 100 and 470 pF | 1.00 | | 1.21 | | SR, E |
-| Undershoot, 3 us after the output enters its 2% window from EN | 0 to 10 mA in 1 us | 287.7 | 358.7 | 409.7 | mV | SR, E |
-| Undershoot and overshoot | 0.1 to 10 mA and back, 10 pF and 470 pF | 137.1 | | 268.8 | mV | SR, E |
-| Undershoot | 0 to 10 mA, 10 pF and 470 pF | 286.2 | 349.1 | 432.0 | mV | SR, E |
-| Overshoot | 10 to 0 mA, 10 pF and 470 pF | 147.8 | 438.1 | 438.1 | mV | SR, E |
-| Line step deviation | 1.7 to 1.95 V and back in 1 us, 0.1 mA | 178 | 182 | 187 | mV | SR, E |
-| Line step deviation | the same at 10 mA | 30 | 41 | 51 | mV | SR, E |
-| Phase margin | 0, 10 uA, 100 uA, 1, 3 and 10 mA, 100 pF | 72.8 | 74.3 | 85.4 | deg | SR, E |
-| Phase margin | the same loads, 10 pF and 470 pF | 48.3 | | 85.8 | deg | SR, E |
-| Gain margin | the same loads, 100 pF | 23.1 | 24.5 | 37.4 | dB | SR, E |
-| Gain margin | the same loads, 10 pF and 470 pF | 16.4 | | 72.5 | dB | SR, E |
-| Supply rejection | 10 kHz, 10 mA | 37.0 | 39.5 | 42.8 | dB | SR, E |
-| Supply rejection | 10 kHz, 0 and 0.1 mA | 14.6 | 15.3 | 19.3 | dB | SR, E |
-| Supply rejection | 1 MHz, 10 mA | 0.7 | 1.8 | 3.9 | dB | SR, E |
-| Output noise, .noise estimate | 10 Hz to 100 kHz, 10 mA | 43.3 | 49.9 | 56.2 | uVrms | SR, E |
-| Start-up time, EN to within 2% | no load | 33.7 | 36.2 | 37.0 | us | SR, E |
-| Start-up peak | no load | 1.400 | 1.401 | 1.401 | V | SR, E |
-| Undershoot, model | 0.1 to 10 mA in 1 us, 1.7 V | 186.2 | 233.8 | 277.4 | mV | SR model bench, M |
-| Model undershoot error against the transistors | the same step | 6.0 | 11.7 | 15.2 | % | SR model bench, M and E |
+| Quiescent current | no load, 1.7 to 1.95 V | | 20.0 to 20.5 | | uA | SR, E |
+| Undershoot | 0.1 to 10 mA in 1 us | 160.2 | 195.5 | 227.4 | mV | SR, E |
+| Overshoot | 10 to 0.1 mA in 1 us | 138.0 | 169.9 | 201.8 | mV | SR, E |
+| Settling to 10 mV after the load edge | | 1.01 | 1.11 | 1.19 | us | SR, E |
+| Settling to 10 mV after the unload edge | | 1.67 | 2.41 | 3.05 | us | SR, E |
+| Ringing ratio, either edge | 0.1 to 10 mA and back, 10, 100 and 470 pF | 1.00 | | 1.22 | | SR, E |
+| Undershoot | 0 to 10 mA in 1 us | 275.5 | 344.0 | 393.3 | mV | SR, E |
+| Overshoot | 10 to 0 mA in 1 us | 166.3 | 209.9 | 246.1 | mV | SR, E |
+| Settling to 10 mV after the load edge | 0 to 10 mA | 1.01 | 1.11 | 1.19 | us | SR, E |
+| Settling to 10 mV after the unload edge | 10 to 0 mA | 1.97 | 4.23 | 5.30 | us | SR, E |
+| Ringing ratio, either edge | 0 to 10 mA and back, 10, 100 and 470 pF | 1.00 | | 1.28 | | SR, E |
+| Undershoot, 3 us after the output enters its 2% window from EN | 0 to 10 mA in 1 us | 283.9 | 346.6 | 393.9 | mV | SR, E |
+| Undershoot and overshoot | 0.1 to 10 mA and back, 10 pF and 470 pF | 122.0 | | 254.2 | mV | SR, E |
+| Undershoot | 0 to 10 mA, 10 pF and 470 pF | 268.0 | 336.2 | 419.7 | mV | SR, E |
+| Overshoot | 10 to 0 mA, 10 pF and 470 pF | 139.3 | 264.1 | 323.4 | mV | SR, E |
+| Line step deviation | 1.7 to 1.95 V and back in 1 us, no load | 76.0 | 76.0 | 82.0 | mV | SR, E |
+| Line step deviation | the same at 0.1 mA | 73.7 | 81.1 | 91.1 | mV | SR, E |
+| Line step deviation | the same at 10 mA | 20.0 | 27.5 | 35.3 | mV | SR, E |
+| Phase margin | 0, 10 uA, 100 uA, 1, 3 and 10 mA, 100 pF | 60.5 | 73.5 | 83.1 | deg | SR, E |
+| Phase margin | the same loads, 10 pF and 470 pF | 47.6 | | 84.6 | deg | SR, E |
+| Gain margin | the same loads, 100 pF | 22.9 | 23.5 | 32.1 | dB | SR, E |
+| Gain margin | the same loads, 10 pF and 470 pF | 17.7 | | 60.6 | dB | SR, E |
+| Supply rejection | 10 kHz, 10 mA | 40.8 | 43.3 | 47.2 | dB | SR, E |
+| Supply rejection | 10 kHz, 0.1 mA | 17.9 | 19.0 | 21.1 | dB | SR, E |
+| Supply rejection | 10 kHz, no load | 14.7 | 15.6 | 17.6 | dB | SR, E |
+| Supply rejection | 1 MHz, 10 mA | 1.5 | 3.6 | 6.7 | dB | SR, E |
+| Output noise, .noise estimate | 10 Hz to 100 kHz, 10 mA | 41.4 | 47.3 | 53.1 | uVrms | SR, E |
+| Start-up time, EN to within 2% | no load | 33.0 | 34.1 | 34.4 | us | SR, E |
+| Start-up peak | no load | 1.399 | 1.401 | 1.401 | V | SR, E |
+| Input current, output shorted through 0.1 Ohm | 10 mA before the short, mean of 2 to 20 us into it | 33.1 | 35.2 | 35.2 | mA | SR, E |
+| Input current peak as the short begins | the same | 86.7 | 112.7 | 142.6 | mA | SR, E |
+| Output peak after the short's release | into 10 mA | 1.406 | 1.409 | 1.410 | V | SR, E |
+| Output 20 us after the short's release | into 10 mA | 1.4001 | 1.4002 | 1.4004 | V | SR, E |
+| Output 20 us after the short's release | into no load | 1.3992 | 1.4005 | 1.4005 | V | SR, E |
+| Ringing ratio of the release | into 10 mA | 1.41 | 1.51 | 1.53 | | SR, E |
+| Output voltage at 12 mA | 1.7 to 1.95 V | 1.4001 | 1.4002 | 1.4007 | V | SR, E |
+| Output voltage at 12 mA, mean ± 3 sigma of 30 samples | 1.7 to 1.95 V, tt | 1.3936 | | 1.4071 | V | SR, E |
+| Current limit loop, phase margin | shorted, and at 40 Ohm | 49.7 | 57.6 | 134.6 | deg | SR, E |
+| Current limit loop, gain margin | the same | 9.7 | 11.1 | 14.5 | dB | SR, E |
+| Undershoot, model | 0.1 to 10 mA in 1 us, 1.7 V | 170.2 | 215.5 | 255.0 | mV | SR model bench, M |
+| Model undershoot error against the transistors | the same step | 5.7 | 10.2 | 12.1 | % | SR model bench, M and E |
 
-The specification's limits are ±2% for the output (1.372 to 1.428 V), 1 mV/mA for load regulation, 1.5 mV for the offset sigma, 300 mV for undershoot and overshoot, 5 us for settling, 45 deg of phase margin, 35 dB of rejection at 10 kHz, 25 uA of quiescent current at tt, and 25% for the model's undershoot error. The rejection at 1 MHz misses the 20 dB stretch figure, because the full-load loop gain is near unity there and no output capacitor backs it up. The project's own rows for steps from no load ask 300 mV and 5 us as well, and a ringing ratio of at most 1.5. The undershoot from no load (409.7 mV at ff_hot, 1.7 V), the same step 3 us after start-up (409.7 mV) and the settling after unloading to no load (5.29 us at ss_cold) miss them, and so do the steps from no load into 10 pF and 470 pF given above. These rows are listed as unmet with their attempts in `signoff/pending` and the design notes. At the crossings of CR the worst are 254.7 mV from 0.1 mA and 405.9 mV from no load at ss, 105 C and 1.7 V, 487 mV of overshoot from no load into 10 pF at ss, -40 C with the passives high, and start-up takes up to 43.6 us (ss, -40 C, passives high).
+The specification's limits are ±2% for the output (1.372 to 1.428 V), 1 mV/mA for load regulation, 1.5 mV for the offset sigma, 300 mV for undershoot and overshoot, 5 us for settling, 45 deg of phase margin, 35 dB of rejection at 10 kHz, 25 uA of quiescent current at tt, and 25% for the model's undershoot error. The rejection at 1 MHz misses the 20 dB stretch figure, because the full-load loop gain is near unity there and no output capacitor backs it up. The project's own rows for steps from no load ask 300 mV and 5 us as well, and a ringing ratio of at most 1.5. The undershoot from no load (393.3 mV at ff_hot, 1.7 V), the same step 3 us after start-up (393.9 mV) and the settling after unloading to no load (5.30 us at ff_hot) miss them, and so do the steps from no load into 10 pF and 470 pF given above. These rows are listed as unmet with their attempts in `signoff/pending` and the design notes. At the crossings of CR the worst are 239.3 mV from 0.1 mA and 394.4 mV from no load at ss, 105 C and 1.7 V, 305.6 mV of overshoot from no load into 10 pF at ss, 105 C and 1.95 V, and start-up takes up to 40.3 us (ss, -40 C, passives high).
 
 The ringing ratio is the output's total travel after a load edge, counting swings above 5 mV until it stays within 10 mV (5 us at most), over the travel of one dip and its return. A clean dip reads 1.
 
 The quiescent current is the input current at no load with the 1 uA bias included, so it also holds the divider's 10 uA. While EN is low nearly all of the input current is the IBIAS current that the shunt returns to ground.
+
+## Current limit and short circuit
+
+A sense finger of its own beside the pass device feeds the current limit, so fast load edges, which raise the amplifier's bias through the summing diode, do not trip it. A tenth of the sense current is set against twelve floor units (4 uA), and the excess pulls the pass gate up with a gain of 6. Its onset is near 20 mA of pass current with the pass device saturated, so at 12 mA the output is unchanged (1.4001 to 1.4007 V at the three corners and both inputs, SR). With the output shorted to ground through 0.1 Ohm the input draws 33.1 to 35.2 mA (SR) and 34.0 to 35.4 mA at CR's corners, against a 40 mA row. In the first microseconds of the short, before the limit acts, the input current peaks at 86.7 to 142.6 mA, while the pass gate still sits at its 10 mA level and the whole input falls across the pass device. The limit's loop crosses near 40 MHz with 49.7 degrees and 9.7 dB at ff_hot in a short (a stretch row asks 10 dB).
+
+Released into 10 mA, the output peaks at 1.406 to 1.410 V and is within 0.4 mV of 1.4 V 20 us later. Released into no load it is within 2% 20 us later at every corner (1.3992 to 1.4005 V). On the release the output charges at the limiter's current, up to about 200 V/us, and the unload pull-up answers, so the output rings for about half a microsecond: the ringing ratio of the release is 1.41 to 1.53 (SR) and up to 1.71 at CR's corners, against a 1.5 stretch row. The pull-up's switch limits its current to about 56 to 123 uA; without that limit the output chattered between about 0 and 1.2 V at 45 MHz on release (design notes: chatter on release from a short).
+
+The short and its release at each corner, transistors, drawn by `make datasheet` like the curves below:
+
+![Short circuit](short_circuit.png)
+
+## Line step and rejection against load
+
+The input-edge path pushes a copy of the input's slope into the pass gate, so the gate follows a 0.25 V/us input edge at light load as well as at full load. For the 1.7 to 1.95 V and back deck, the deviation is at most 82.0 mV at no load, 91.1 mV at 0.1 mA and 35.3 mV at 10 mA (SR, ff_hot), and 92.2 mV at CR's corners; before the path it was up to 204.4 mV at no load (commit 4c159ee). The path is class B with a dead zone, so it adds nothing to the small-signal rejection, which falls with the load as the loop's gain and bandwidth fall with the adaptive bias:
+
+| Load | tt, 1.7 V | tt, 1.95 V | ss_cold, 1.7 V | ss_cold, 1.95 V | ff_hot, 1.7 V | ff_hot, 1.95 V |
+|---|---|---|---|---|---|---|
+| 0 mA | 15.6 dB | 16.2 dB | 16.8 dB | 17.6 dB | 14.7 dB | 15.4 dB |
+| 0.1 mA | 19.0 dB | 19.6 dB | 20.4 dB | 21.1 dB | 17.9 dB | 18.4 dB |
+| 10 mA | 43.3 dB | 44.5 dB | 43.8 dB | 47.2 dB | 40.8 dB | 41.9 dB |
+
+Supply rejection at 10 kHz, SR. The rows ask 35 dB at 10 mA (met) and 13 dB at 0 and 0.1 mA, with stretch rows at 20 and 35 dB that this loop can't reach within the quiescent current (design review, P2).
 
 ## Accuracy budget
 
@@ -106,16 +140,16 @@ The budget is referred to VOUT, where the amplifier's input terms are doubled by
 
 | Term | From | Value at VOUT |
 |---|---|---|
-| Offset, random, 3 sigma | offset bench, 30 samples at tt (SR): sigma 1.116 mV at the input | ±6.70 mV |
-| Offset, systematic | the same samples: mean -0.087 mV at the input | -0.17 mV |
+| Offset, random, 3 sigma | offset bench, 30 samples at tt (SR): sigma 1.059 mV at the input | ±6.35 mV |
+| Offset, systematic | the same samples: mean -0.018 mV at the input | -0.04 mV |
 | Divider ratio, mean ± 3 sigma | br_divider row, 30 samples (BD): 0.125% at ss_cold | ±1.75 mV |
-| Load, 0 to 10 mA | accuracy sweep, load_mv_per_ma 0.069 at ff_hot (SR) | 0.69 mV |
-| Line, 1.7 to 1.95 V | accuracy sweep, line_mv 0.201 at ss_cold (SR) | 0.20 mV |
-| Sum | random terms 6.92 mV, others 1.06 mV | ±8.0 mV |
-| Measured, mean ± 3 sigma | output rows, 30 samples at each corner (SR) | -8.9 to +8.6 mV |
+| Load, 0 to 10 mA | accuracy sweep, load_mv_per_ma 0.128 at ff_hot (SR) | 1.28 mV |
+| Line, 1.7 to 1.95 V | accuracy sweep, line_mv 0.254 at ss_cold (SR) | 0.25 mV |
+| Sum | random terms 6.59 mV, others 1.57 mV | ±8.2 mV |
+| Measured, mean ± 3 sigma | output rows, 30 samples at each corner (SR) | -25.8 to +17.1 mV |
 | Specification | ±2% | ±28 mV |
 
-The measured window passes the sum by 0.9 mV on the low side. At ff_hot the nominal output sits 1.0 mV low at light load (accuracy sweep, vout_min_v 1.3990 V), a corner shift of the systematic offset that the tt samples do not hold. The whole error uses about a third of the ±28 mV window.
+The measured window passes the sum by 17.6 mV on the low side and 8.9 mV on the high side, at ss_cold. The budget has no term for the input-edge path at rest: in three of the 30 samples at ss_cold its bleed falls below its idle copy, it pulls the pass gate up at rest, and the output sits 20 to 24 mV low at no load and 1.95 V (design notes: the input-edge path at rest under mismatch). The low side holds the specification by 2.2 mV.
 
 ## Curves
 
@@ -176,7 +210,7 @@ The parameters come from block runs at the corner through the same extracted net
 
 `make model-test` runs `model/tb_bombo_rail.sv` in Verilator and Icarus Verilog at each corner's parameters. It checks start-up, the load step and back, a line step, 1.5 V at 10 mA and EN low against bounds from the parameters, and fails on any output that is not finite.
 
-The model agrees with the transistors on the nominal design within 25% on undershoot (15.2% at ff_hot in SR), but it is not a tool for sizing the fast path or Cc. Its load-edge boost waits for the sensor's turn-on charge and then enters the bias's own lag, and the charge that the fast-path run measures already holds part of that lag, so the model's undershoot errs high (design notes). It does not hold the cut-off detectors, the gate hold, the output sink or the slew boost, so it does not follow the settling after an unload edge to no load, and it has no load capacitance other than 100 pF. It does not hold the input-edge path either, so its line step at light load is the circuit's without that path, and it has no current limit: its pass device follows its I-V law into a short, and its output after a short's release is not the circuit's. Its unload pull-up has no current limit, so on a fast rise it pulls the gate harder than the circuit's, whose switch caps the pull-up near 56 to 123 uA. It overshoots 27 to 46 mV more than the transistors on the unload edge in the model bench of SR, and settles more slowly there. It also holds 1.4 V at 1.5 V and 10 mA, where the transistors give 1.387 to 1.398 V in the model bench's regulator run in SR, because the amplifier's gain falls near its floor and the model's does not.
+The model agrees with the transistors on the nominal design within 25% on undershoot (12.1% at ff_hot in SR), but it is not a tool for sizing the fast path or Cc. Its load-edge boost waits for the sensor's turn-on charge and then enters the bias's own lag, and the charge that the fast-path run measures already holds part of that lag, so the model's undershoot errs high (design notes). It does not hold the cut-off detectors, the gate hold, the output sink or the slew boost, so it does not follow the settling after an unload edge to no load, and it has no load capacitance other than 100 pF. It does not hold the input-edge path either, so its line step at light load is the circuit's without that path, and it has no current limit: its pass device follows its I-V law into a short, and its output after a short's release is not the circuit's. Its unload pull-up has no current limit, so on a fast rise it pulls the gate harder than the circuit's, whose switch caps the pull-up near 56 to 123 uA. It overshoots 7 to 9 mV more than the transistors on the unload edge in the model bench of SR, and settles more slowly there. It also holds 1.4 V at 1.5 V and 10 mA, where the transistors give 1.378 to 1.391 V in the model bench's regulator run in SR, because the amplifier's gain falls near its floor and the model's does not.
 
 ## Area
 
@@ -187,9 +221,11 @@ The model agrees with the transistors on the nominal design within 25% on unders
 | br_fast_path | 10,553 um2 | drawn, from `signoff run signoff/br_fast_path.toml` |
 | br_divider | 1,813 um2 | drawn, BD |
 | br_boost | 1,127 um2 | drawn, from `signoff run signoff/br_boost.toml` |
+| br_input_edge | 2,632 um2 | drawn, from `signoff run signoff/br_input_edge.toml` |
+| br_limit | 2,096 um2 | drawn, from `signoff run signoff/br_limit.toml` |
 | br_pass with Cc and Rz | 5,800 to 8,800 um2 | estimate, not drawn |
 
-The pass device's 500 fingers take about 3,000 um2 with taps and a guard ring, and Cc takes 5,780 um2 of MIM. With Cc placed over the pass device the block is near 5,800 um2, and side by side near 8,800 um2. The drawn core is 27,933 um2.
+The pass device's 500 fingers take about 3,000 um2 with taps and a guard ring, and Cc takes 5,780 um2 of MIM. With Cc placed over the pass device the block is near 5,800 um2, and side by side near 8,800 um2. The drawn core is 32,661 um2.
 
 ![Error amplifier](br_error_amp.png)
 
@@ -201,6 +237,10 @@ The pass device's 500 fingers take about 3,000 um2 with taps and a guard ring, a
 
 ![Slew boost](br_boost.png)
 
+![Input-edge path](br_input_edge.png)
+
+![Current limit](br_limit.png)
+
 ## What is not covered
 
 - br_pass, Cc and Rz are not drawn, and the top level that joins the blocks is not drawn. The wiring between blocks is an estimate in `cells/bombo_rail.spice`.
@@ -209,5 +249,6 @@ The pass device's 500 fingers take about 3,000 um2 with taps and a guard ring, a
 - Noise is a .noise estimate, and the 1 MHz rejection misses its stretch figure.
 - The model covers the behaviour listed above and no other. It has no noise, no supply rejection beyond the line term and Cgs, and no temperature dependence beyond its corner's parameters.
 - Start-up is shown at no load, and with a 10 mA load edge 3 us after the output enters its window.
-- The short and its release are run without mismatch samples, and the release into no load misses its stretch row at tt. The current limit's loop has less than 10 dB of gain margin in a short at ff_hot (stretch row).
-- The input-edge path has no row of its own on its idle current into the gate, and no supply-ripple bench was run with it.
+- The short and its release are run without mismatch samples. The current limit's loop has less than 10 dB of gain margin in a short at ff_hot, and the release rings past the 1.5 ratio of its stretch row at tt, ff_hot and two of the crossings (stretch rows).
+- The input-edge path's rest state is not held by a row of its own: in three of 30 samples at ss_cold it pulls the gate up at rest, which the output rows see (20 to 24 mV low at no load), but no row bounds the path's idle current.
+- No supply-ripple bench was run with the input-edge path.

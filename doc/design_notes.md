@@ -209,10 +209,14 @@ With the core extracted the short holds 33.1 to 35.2 mA (mean from 2 us after th
 
 ## Operating points of the accuracy deck with the limiter in
 
-With br_input_edge and br_limit in, one mismatch sample of the accuracy deck took about 11 minutes at tt under the sign-off's HSPICE-compatible mode, against about 40 s before, and CI would have run past its 30 minutes. In that mode the step from one sweep point to the next fails at nearly every point (31 of 41 at tt even without the limiter; `.option itl2=1000` did not change it), so every point starts from the guess in `.nodeset`. Without the limiter that start converged through dynamic gmin stepping in a fraction of a second. With it, gmin stepping stalled near 4e-8 S and 34 of 41 points at tt needed source stepping, 87 s for one input. The same deck in ngspice's default mode, where each point starts from the last, took 4.6 s. Removing guesses one at a time from a full set of the blocks' named nodes (each op at 0 to 10 mA and 1.7 and 1.95 V, tt, extracted) left eight that were needed at tt, but mismatch samples still stepped at every point, because the input-edge path's ERU and EFD and the limiter's PU rest in dead zones where mismatch moves them by hundreds of millivolts (ERU 1.64 V at ss_cold, 1.40 V in its first sample). Skipping gmin stepping (`gminsteps=0`) sent four points to the transient fallback, one of them to an output 2.5 mV off, and was dropped. A PMOS keeper on PU, which holds it at VIN at rest, fixed the schematic but not the extracted block, and was not kept. The decks now guess every named node of the blocks at ss_cold, 1.7 V and 5 mA, less ERU, EFD and PU. With that guess `signoff sim signoff/bombo_rail.toml accuracy --samples 6` stepped no point at tt and ff_hot and in five of six samples at ss_cold, and took 28, 29 and 121 s for seven runs at each corner; the sample that steps does so at 1.95 V and still reaches every point without the fallback. The offset and 12 mA decks carry the same guess.
+With br_input_edge and br_limit in, one mismatch sample of the accuracy deck took about 11 minutes at tt under the sign-off's HSPICE-compatible mode, against about 40 s before, and CI would have run past its 30 minutes. In that mode the step from one sweep point to the next fails at nearly every point (31 of 41 at tt even without the limiter; `.option itl2=1000` did not change it), so every point starts from the guess in `.nodeset`. Without the limiter that start converged through dynamic gmin stepping in a fraction of a second. With it, gmin stepping stalled near 4e-8 S and 34 of 41 points at tt needed source stepping, 87 s for one input. The same deck in ngspice's default mode, where each point starts from the last, took 4.6 s. Removing guesses one at a time from a full set of the blocks' named nodes (each op at 0 to 10 mA and 1.7 and 1.95 V, tt, extracted) left eight that were needed at tt, but mismatch samples still stepped at every point, because the input-edge path's ERU and EFD and the limiter's PU rest in dead zones where mismatch moves them by hundreds of millivolts (ERU 1.64 V at ss_cold, 1.40 V in its first sample). Skipping gmin stepping (`gminsteps=0`) sent four points to the transient fallback, one of them to an output 2.5 mV off, and was dropped. A PMOS keeper on PU, which holds it at VIN at rest, fixed the schematic but not the extracted block, and was not kept. A first guess of every named node of the blocks at ss_cold, 1.7 V and 5 mA, less ERU, EFD and PU, stepped no point at tt and ff_hot in `signoff sim` with six samples, but the whole run on commit 3164f62 still found two samples at ss_cold that fell back to a transient operating point at 1.95 V, and the rejection deck fell back at ss_cold and 1.95 V: half the named nodes follow VIN one for one. The guess now gives those nodes as offsets from vdd ({vdd-1.23} for the pass gate), and the accuracy deck sets its input with `alterparam vdd` and `reset` in place of `alter`, so the guess follows the input; the mismatch draws stay those of the sample (sample 15 gave the same outputs to five digits). With it `signoff sim` with 30 samples at ss_cold stepped no point at all. The offset, 12 mA, rejection, loop and line decks carry the same guess, the line deck's at its 1.7 V start; the loop deck fell back at ss_cold and 1.7 V without it, and found no crossover at one load.
 
 ## Chatter on release from a short
 
 The datasheet's short-circuit curve showed the output chattering between about 0 and 1.2 V at about 45 MHz for 0.5 us after the short's release into 10 mA, at every corner, while the release rows (peak, and the output 20 us later) passed. Runs of the short deck at ff_hot with one block's output cut at a time (`benches/short.sp`, extracted core, fast path as its schematic) found the unload pull-up of br_fast_path alone: with XWFQ's drain cut the output rose cleanly, while cutting the load-edge sensor, the output sink or the gate hold changed nothing. Released from a short, the output charges at the limiter's current less the load, up to about 200 V/us into 100 pF, the pull-up's sensor answers with up to 350 uA into the gate, and the amplifier, with FB far below REF, pulls the gate back with its full sink: a relay with delay, as in R1. The switch XWEN that turns the pull-up off while the gate hold acts now also limits its current: one 2/0.5 device in place of six 2/0.15 fingers, about 56, 84 and 123 uA at ss_cold, tt and ff_hot. A new stretch row, `release_ringing`, prints the ringing ratio of the release (`ringing.ctl` on the output from the release until it stays within 10 mV), which read 9.7 to 18.4 before the change.
 
 Five limits were run with the step deck at every load capacitance and both levels, and with the short deck, at the three corners and both inputs (extracted core, the device changed in the extracted netlist): 0.42/0.5 (about 25 uA at ff_hot), 0.84/0.5, 1.26/0.5, 2/0.5 and 3/0.5. The smaller the limit, the lower the release's ringing ratio (1.37, 1.41, 1.47, 1.53 and 2.23 at ff_hot) and the higher the overshoot at 0.1 mA (244, 237, 230, 223 and 217 mV into 10 pF at ff_hot against the 250 mV target). 1.26/0.5 was tried first, in a whole `signoff run signoff/bombo_rail.toml`: it took the overshoot from no load into 100 pF to 255.2 mV at ff_hot and 1.7 V, past the 250 mV target row, so 2/0.5 was kept (246.1 mV there, and a ringing ratio of 1.41 to 1.53 on release, `signoff sim` of the step and short decks at the three corners). That run also found the loop deck's operating point falling back to a transient at ss_cold and 1.7 V, one load without a crossover, and the loop deck now takes the accuracy deck's guess. With 2/0.5 (the same `signoff sim` runs) the overshoot from no load into 10 pF fell from 449 to 323.4 mV (ff_hot, 1.95 V) and that step's ringing ratio from 2.03 to at most 1.17, so the pending row zero_cl_ringing_unload is met, and the output released into no load now reads 1.399 to 1.401 V, which meets the stretch row release_noload_output. Settling after the 10 to 0.1 mA edge with 470 pF went from 5.17 to 5.31 us and after the edge to no load into 100 pF stayed near 5.3 us, both rows that already stood in signoff/pending.
+
+## The input-edge path at rest under mismatch (open)
+
+In `signoff run signoff/bombo_rail.toml` on commit 3ec9887 the output rows hold, but at ss_cold three of the 30 mismatch samples sit 20 to 24 mV low at no load and 1.95 V (1.3763 V in sample 17), and the low output row's mean less three sigma reads 1.3742 V against 1.372 V; the high row reads 1.4171 V. An operating point of sample 17 at 1.95 V and no load has the input-edge path's ERU at 1.01 V, 0.94 V below VIN: its bleed, 1.5 times the idle copy at nominal, falls below the copy in that sample, so ERD conducts at rest and six copies of it pull the pass gate up while the amplifier, at its floor bias, must sink them. The copies and bleeds are 1/1 and 2/1 devices at tens of nanoamperes, in weak inversion, where 18 mV of threshold difference, three sigma of a 1/1 pfet_01v8, halves a current at -40 C. The string's idle current is set by a replica of its gate-source loop (ERB and ERN against ECG and EGN), not by a mirror, and the bleed comes from a separate diode (EPB), so the three sigma ratio of copy to bleed reaches about two by hand (threshold sigmas of the kit's mismatch rule), against the 1.5 that the bleed allows. The earlier run (SR on 3164f62) drew other samples (the pull-up's switch changed the number of devices, and with it every later device's draw) and read 1.3876 and 1.4068 V. Not fixed in this session: a larger bleed ratio widens the path's dead zone and takes its charge below the block's 40% row (42.7% now), and larger copies slow ERU. The next step, not built: take each bleed from the string's own diode on the other side (ERL from EP, EFL from GE), so that copy and bleed track the string current and only mirror mismatch is left, and draw those mirrors at about four times the area (near 1.4 at three sigma by the same rule), checked against the edge-share row and the output rows' 30 samples at ss_cold.
