@@ -733,7 +733,8 @@ reviewer worked by hand and with single-device ngspice runs of the kit.
      - Serious
      - br_input_edge injects a copy of the input's slope into the pass
        gate in both directions. With the core extracted the line step is
-       at most 91.0 mV (ff_hot, 0.1 mA) and 92.0 mV at the crossings.
+       at most 91.1 mV (ff_hot, 0.1 mA) in SR on commit 7d0d7b7 and
+       92.2 mV at the crossings (CR, the same commit).
      - Row ``line_step`` (100 mV at 0, 0.1 and 10 mA, every corner and
        crossing), with ``line_step_target`` (250 mV) kept.
    * - S1
@@ -827,8 +828,11 @@ reviewer worked by hand and with single-device ngspice runs of the kit.
        kick cuts the pass device off with the output still low, and the
        cut-off hold keeps it there.
      - Serious
-     - None kept. With the core extracted the output at tt is 1.368 V
-       20 us after release into no load.
+     - None aimed at it. With the core extracted the output at tt was
+       1.368 V 20 us after release into no load (SR on commit 3164f62).
+       With S2's limit on the unload pull-up in, the output reads 1.3992
+       to 1.4005 V (SR on commit 7d0d7b7), within the row. The limit was
+       not aimed at this case, and how it helps was not traced.
      - Stretch row ``release_noload_output``.
    * - Y6
      - A planted threshold scaled to act near 10 mA with the short's ratio
