@@ -23,28 +23,11 @@ CL vout 0 100p
 ILOAD vout 0 0
 
 * operating point guess
-* Under the sign-off's HSPICE-compatible mode the step from one sweep point to the next fails at
-* nearly every point, with or without the blocks below, so every point starts from this guess.
-* With only the output and FB guessed, each point went through gmin stepping, and once the
-* input-edge path and the current limit were in, through source stepping: 87 s for one input at tt
-* (design notes: operating points of the accuracy deck with the limiter in). The guess holds
-* every named inner node of the blocks at ss_cold and 5 mA, as an offset from VIN where the node
-* follows VIN, less ERU, EFD and PU, which rest in the dead zones of the input-edge path and the
-* limiter, where mismatch moves them by hundreds of millivolts. The input is set through vdd and
-* reset, so that the guess follows it.
-.nodeset v(vout)=1.4 v(fb)=0.7
-.nodeset v(xdut.fi)=0.63 v(xdut.vbn)=0.69 v(xdut.vbp)={vdd-1.24} v(xdut.vcn)=0.97
-+ v(xdut.vcp)={0.04+0.35*(vdd-1.7)} v(xdut.vg)={vdd-1.23} v(xdut.xbs.ba)={vdd-0.12}
-+ v(xdut.xbs.da)=0.77 v(xdut.xbs.ss)=1.46 v(xdut.xea.cs)=1.45 v(xdut.xea.f1)=0.18
-+ v(xdut.xea.f2)=0.18 v(xdut.xea.p1)={1.31+0.46*(vdd-1.7)} v(xdut.xea.p2)={1.31+0.46*(vdd-1.7)}
-+ v(xdut.xea.x2)={vdd-1.31} v(xdut.xfp.cx)={vdd} v(xdut.xfp.cxb)=0.00 v(xdut.xfp.du)={vdd-0.03}
-+ v(xdut.xfp.gd)=0.61 v(xdut.xfp.gu)=0.69 v(xdut.xfp.hc)=0.00 v(xdut.xfp.kx)={vdd}
-+ v(xdut.xfp.kxb)=0.00 v(xdut.xfp.nr)=0.62 v(xdut.xfp.os)=0.00 v(xdut.xfp.pd)={vdd-0.65}
-+ v(xdut.xfp.vbg)=1.35 v(xdut.xfp.vbu)={vdd-1.11} v(xdut.xfp.vbw)={vdd-1.20} v(xdut.xfp.we)={vdd}
-+ v(xdut.xie.ebg)=1.24 v(xdut.xie.enr)=0.56 v(xdut.xie.ep)={vdd-1.03} v(xdut.xie.epb)={vdd-1.00}
-+ v(xdut.xie.ge)=0.56 v(xdut.xlm.lm)={vdd-1.13} v(xdut.xlm.ln)=0.01 v(xdut.xlm.ls)=0.69
-+ v(xdut.xsm.enb)=0.00 v(xdut.xsm.fp)={vdd-1.17} v(xdut.xsm.ns)=0.07 v(xdut.xsm.sns)=1.41
-+ v(xdut.xsm.vx)={0.09-0.14*(vdd-1.7)}
+* Every sweep point starts from it (benches/guess_open.inc gives the reasons). The input is set
+* through vdd and reset, so that the guess follows it.
+.nodeset v(fb)=0.7
+.param vguess={vdd}
+.include guess_open.inc
 
 * thermometer for kT/q
 BTEMP celsius 0 v=temper

@@ -53,11 +53,12 @@ XWDP DU DU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * twelve fingers of WDP's size, gain 24 against the 11.6 pF Cc
 XWFQ VG DU WE VIN sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=3.48 as=4.06 pd=27.48 ps=32.06
 * off while the gate hold acts, and the pull-up's current limit
-* Released from a short, the output rises at up to 200 V/us on the limiter's current, and an
-* unlimited pull-up answered with 350 uA into the gate: a relay against the amplifier's full sink
-* that chattered at about 45 MHz for 0.5 us (design notes: chatter on release from a short). At
-* VSG = VIN one 2/0.5 device passes about 56, 84 and 123 uA at ss_cold, tt and ff_hot. A smaller
-* limit rings less on release but lets the overshoot from no load pass its 250 mV target.
+* Released from a short, the output rises at about 230 V/us on the limiter's current less the load
+* (by hand), and an unlimited pull-up answered with 350 uA into the gate: a relay against the
+* amplifier's full sink that chattered near 48 MHz for 0.5 us (design notes: chatter on release
+* from a short). At VSG = VIN and 0.9 V across it one 2/0.5 device passes 56, 84 and 123 uA at
+* ss_cold, tt and ff_hot (single-device runs). A smaller limit rings less on release but lets the
+* overshoot from no load pass its 250 mV target.
 XWEN WE CXB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cut-off detectors

@@ -751,8 +751,8 @@ reviewer worked by hand and with single-device ngspice runs of the kit.
    * - S2
      - Found in the datasheet's curve of the short after S1's fix: released
        into 10 mA, the output chattered between about 0 and 1.2 V at about
-       45 MHz for 0.5 us at every corner. The output charges at the
-       limiter's current, up to about 200 V/us, and the unload pull-up
+       48 MHz for 0.5 us at every corner. The output charges at the
+       limiter's current, about 230 V/us by hand, and the unload pull-up
        answered with up to 350 uA into the gate against the amplifier's
        full sink.
      - Serious

@@ -38,7 +38,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 |---|---|
 | br_error_amp | pfet_01v8_lvt input pair in two halves a side, PMOS tail, NMOS folding sinks at 1.5 times the tail, NMOS cascodes, cascoded PMOS mirror load |
 | br_sense_mirror | two sense fingers with their own source pin (VINS) and their drain held at VOUT, floor mirror (two thirds of IBIAS, brought out as FI), summing diode for the floor and the sense current, bias legs for VBP, VCP and VCN (a cascode replica on a sink replica), enable inverter and shunts |
-| br_fast_path | load-edge boost: a 1.15 pF MIM into a ground-referred string, whose falling-side diode is copied eight times into the summing node VBN beside diode units that cancel the copies' standing current; unload pull-up: a 3.5 pF MIM into a diode, two copies against a keeper of six, mirrored twelve times onto the pass gate through a switch that limits its current to about 56 to 123 uA; cut-off detectors with the gate hold and the output sink |
+| br_fast_path | load-edge boost: a 1.15 pF MIM into a ground-referred string, whose falling-side diode is copied eight times into the summing node VBN beside diode units that cancel the copies' standing current; unload pull-up: a 3.5 pF MIM into a diode, two copies against a keeper of six, mirrored twelve times onto the pass gate through a switch that limits its current to about 56 to 123 uA (single-device runs); cut-off detectors with the gate hold and the output sink |
 | br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 2.6 kOhm res_high_po, gate pull-up while disabled |
 | br_divider | res_high_po divider of eight 16.75 kOhm units 1.41 um wide, interdigitated with end dummies; its ground pin is VSS because ngspice ties every net named GND to node 0 |
 | br_boost | slew boost: a pfet_01v8_lvt pair on FB and REF in its own n-well, a keeper, and a mirror that adds up to 0.7 I_B to the summing node while FB is more than about 10 mV above REF |
@@ -179,7 +179,7 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 | boost_dc | br_boost alone, FB swept about REF (its own configuration) | boost_on_ua, boost_off_na |
 | input_edge_charge | br_input_edge alone, the input ramped from 1.7 to 1.95 V in 1 us and back, the pass gate held 0.65 V below it (its own configuration) | rise_share_pct, fall_share_pct, edge_share_pct, rise_tail_pct, fall_tail_pct, idle_gate_na |
 | limit_pull | br_limit alone, its sense finger's current swept (its own configuration) | pull_60u_ua, pull_20u_na, onset_ma |
-| short | 10 mA, the output shorted to ground through 0.1 Ohm from 20 to 40 us with 100 ns ramps, then released into the load of parameter release (10 mA) | iin_short_ma (mean from 22 to 40 us), iin_peak_ma, release_peak_v, release_low_v, vout_after_release_v (20 us after release) |
+| short | 10 mA, the output shorted to ground through 0.1 Ohm from 20 to 40 us with 100 ns ramps, then released into the load of parameter release (10 mA) | iin_short_ma (mean from 22 to 40 us), iin_peak_ma, release_peak_v, release_low_v, vout_after_release_v (20 us after release), ringing_release |
 | overload | operating points at 12 mA at 1.7, 1.8 and 1.95 V | vout_12m_max_v, vout_12m_min_v |
 | limit_loop | the current limit's loop broken at its sense finger's gate, in a short through 0.1 Ohm or with a 40 Ohm load (parameter rload) | limit_iin_ma, limit_vout_v, limit_low_db, limit_ugf_mhz, limit_pm_deg, limit_gm_db |
 | psrr | AC on VIN at 10 mA; parameter load | psrr_10k_db, psrr_1m_db |
@@ -189,7 +189,7 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 | line | the input from 1.7 to 1.95 V and back in 1 us edges; parameter load (0, 0.1 and 10 mA) | line_step_mv |
 | model | command bench `model/model_bench.py`: block runs write the model's parameters, then the transistors and the model take the 0.1 to 10 mA step at 1.7 V | model_undershoot_mv, transistor_undershoot_mv, undershoot_error_pct, model_overshoot_mv, transistor_overshoot_mv |
 
-Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The ringing ratio is the output's total travel over that window (5 us at most), counting only swings larger than 5 mV, divided by the travel of one dip and its return, so a clean dip reads 1. `op_stepped` counts the sweep points that needed gmin or source stepping and `op_fallbacks` those that fell back to a transient operating point, which can leave a detector in a false state. The rebound is how far the output passes its level before the load edge while loaded, or falls below its loaded level after the unload edge, so ringing shows. The accuracy and offset decks give the operating point a guess (VOUT 1.4 V, FB 0.7 V), because under the sign-off's HSPICE-compatible mode every sweep point is solved afresh and without it each went through gmin stepping. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
+Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The ringing ratio is the output's total travel over that window (5 us at most), counting only swings larger than 5 mV, divided by the travel of one dip and its return, so a clean dip reads 1. `op_stepped` counts the sweep points that needed gmin or source stepping and `op_fallbacks` those that fell back to a transient operating point, which can leave a detector in a false state. The rebound is how far the output passes its level before the load edge while loaded, or falls below its loaded level after the unload edge, so ringing shows. The accuracy, offset, 12 mA, rejection, loop and line decks include an operating-point guess, `benches/guess_open.inc` or `benches/guess_top.inc` by the level their XDUT is, because under the sign-off's HSPICE-compatible mode every sweep point is solved afresh, and without a guess the points went through gmin or source stepping and some fell back to a transient. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
 
 ## Documents
 

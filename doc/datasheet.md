@@ -114,9 +114,9 @@ The quiescent current is the input current at no load with the 1 uA bias include
 
 ## Current limit and short circuit
 
-A sense finger of its own beside the pass device feeds the current limit, so fast load edges, which raise the amplifier's bias through the summing diode, do not trip it. A tenth of the sense current is set against twelve floor units (4 uA), and the excess pulls the pass gate up with a gain of 6. Its onset is near 20 mA of pass current with the pass device saturated, so at 12 mA the output is unchanged (1.4001 to 1.4007 V at the three corners and both inputs, SR). With the output shorted to ground through 0.1 Ohm the input draws 33.1 to 35.2 mA (SR) and 34.0 to 35.4 mA at CR's corners, against a 40 mA row. In the first microseconds of the short, before the limit acts, the input current peaks at 86.7 to 142.6 mA, while the pass gate still sits at its 10 mA level and the whole input falls across the pass device. The limit's loop crosses near 40 MHz with 49.7 degrees and 9.7 dB at ff_hot in a short (a stretch row asks 10 dB).
+A sense finger of its own beside the pass device feeds the current limit, so fast load edges, which raise the amplifier's bias through the summing diode, do not trip it. A tenth of the sense current is set against twelve floor units (4 uA), and the excess pulls the pass gate up with a gain of 6. Its onset is at 17.5 to 17.7 mA of pass current with the pass device saturated (onset_ma of the block's own bench in `signoff run signoff/br_limit.toml` within CI on commit f02b6ed), so at 12 mA the output is unchanged (1.4001 to 1.4007 V at the three corners and both inputs, SR). With the output shorted to ground through 0.1 Ohm the input draws 33.1 to 35.2 mA (SR) and 34.0 to 35.4 mA at CR's corners, against a 40 mA row. In the first microseconds of the short, before the limit acts, the input current peaks at 86.7 to 142.6 mA, while the pass gate still sits at its 10 mA level and the whole input falls across the pass device. The limit's loop crosses at 31 to 40 MHz in a short, with 49.7 degrees and 9.7 dB at ff_hot (SR; a stretch row asks 10 dB).
 
-Released into 10 mA, the output peaks at 1.406 to 1.410 V and is within 0.4 mV of 1.4 V 20 us later. Released into no load it is within 2% 20 us later at every corner (1.3992 to 1.4005 V). On the release the output charges at the limiter's current, up to about 200 V/us, and the unload pull-up answers, so the output rings for about half a microsecond: the ringing ratio of the release is 1.41 to 1.53 (SR) and up to 1.71 at CR's corners, against a 1.5 stretch row. The pull-up's switch limits its current to about 56 to 123 uA; without that limit the output chattered between about 0 and 1.2 V at 45 MHz on release (design notes: chatter on release from a short).
+Released into 10 mA, the output peaks at 1.406 to 1.410 V and is within 0.4 mV of 1.4 V 20 us later. Released into no load it is within 2% 20 us later at every corner (1.3992 to 1.4005 V). On the release the output charges at the limiter's current less the load, about 230 V/us into 100 pF by hand, and the unload pull-up answers, so the output rings for about half a microsecond: the ringing ratio of the release is 1.41 to 1.53 (SR) and up to 1.71 at CR's corners, against a 1.5 stretch row. The pull-up's switch limits its current to about 56 to 123 uA (single-device runs of the switch at VSG = VIN and 0.9 V across it, ss_cold to ff_hot); without that limit the output chattered between about 0 and 1.2 V near 48 MHz on release (the short deck's waveform on commit 3164f62's circuit; design notes: chatter on release from a short).
 
 The short and its release at each corner, transistors, drawn by `make datasheet` like the curves below:
 

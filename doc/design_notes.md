@@ -204,7 +204,7 @@ With the output shorted through 0.1 Ohm at 10 mA nothing limited the pass curren
 2. An integrating limiter, a capacitor on LN with and without a steal from VBN: a relaxation cycle, with VBN pulled to ground, from windup at the onset and a slow pull-down at the floor bias.
 3. A fast limiter, every node at microamperes on small devices (the circuit now built). Gains of 15 rang at ff_hot on the schematic, and 8 left 32.9 degrees and 6.7 dB at tt once extracted, so the gain is 6, and 4/2 PMOS mirror units rang where 2/0.5 units do not.
 
-With the core extracted the short holds 33.1 to 35.2 mA (mean from 2 us after the short until release), the output peaks at 1.418 V after release into 10 mA and is within 2% 20 us later, and the output at 12 mA stays within 1.395 to 1.405 V over 30 mismatch samples at each corner. The limit loop, broken at the limiter's sense gate in `benches/limit_loop.sp`, crosses near 40 MHz with 49.7 degrees and 9.7 dB at ff_hot, below the 10 dB that its stretch row asks. Released into no load, the output at tt is 1.368 V 20 us later: during the short the gate sits near 0.46 V, the Miller kick of the release cuts the pass device off near 0.7 V of output, and the cut-off hold of br_fast_path then keeps it there. Gating that hold with FB above REF was not tried, and the case stands as a stretch row. The peak input current in the short's first microseconds, before the limit acts, is 87 to 143 mA.
+In `signoff run signoff/bombo_rail.toml` on commit 3164f62 (the circuit of f9c4a05) the short holds 33.1 to 35.2 mA (mean from 2 us after the short until release), the output peaks at 1.414 to 1.418 V after release into 10 mA and is within 2% 20 us later, the output at 12 mA is 1.4001 to 1.4007 V at the three corners and 1.3940 to 1.4066 V over 30 mismatch samples at tt (the samples row runs at tt alone). The limit loop, broken at the limiter's sense gate in `benches/limit_loop.sp`, crosses at 31 to 40 MHz in a short (limit_ugf_mhz) with 49.7 degrees and 9.7 dB at ff_hot, below the 10 dB that its stretch row asks. Released into no load, the output at tt was 1.368 V 20 us later; a trace of the helper that built the block put the gate near 0.46 V during the short and the pass device cut off after the release's kick, held by the cut-off hold of br_fast_path. That trace was not rerun here. Since the pull-up's limit (chatter on release from a short, below) the same row reads 1.3992 to 1.4005 V. The peak input current in the short's first microseconds, before the limit acts, is 87 to 143 mA (iin_peak_ma in the same run).
 
 
 ## Operating points of the accuracy deck with the limiter in
@@ -213,13 +213,13 @@ With br_input_edge and br_limit in, one mismatch sample of the accuracy deck too
 
 ## Chatter on release from a short
 
-The datasheet's short-circuit curve showed the output chattering between about 0 and 1.2 V at about 45 MHz for 0.5 us after the short's release into 10 mA, at every corner, while the release rows (peak, and the output 20 us later) passed. Runs of the short deck at ff_hot with one block's output cut at a time (`benches/short.sp`, extracted core, fast path as its schematic) found the unload pull-up of br_fast_path alone: with XWFQ's drain cut the output rose cleanly, while cutting the load-edge sensor, the output sink or the gate hold changed nothing. Released from a short, the output charges at the limiter's current less the load, up to about 200 V/us into 100 pF, the pull-up's sensor answers with up to 350 uA into the gate, and the amplifier, with FB far below REF, pulls the gate back with its full sink: a relay with delay, as in R1. The switch XWEN that turns the pull-up off while the gate hold acts now also limits its current: one 2/0.5 device in place of six 2/0.15 fingers, about 56, 84 and 123 uA at ss_cold, tt and ff_hot. A new stretch row, `release_ringing`, prints the ringing ratio of the release (`ringing.ctl` on the output from the release until it stays within 10 mV), which read 9.7 to 18.4 before the change.
+The datasheet's short-circuit curve showed the output chattering between about 0 and 1.2 V for 0.5 us, with a period near 21 ns (about 48 MHz) in the short deck's waveform at ff_hot, after the short's release into 10 mA, at every corner, while the release rows (peak, and the output 20 us later) passed. Runs of the short deck at ff_hot with one block's output cut at a time (`benches/short.sp`, extracted core, fast path as its schematic) found the unload pull-up of br_fast_path alone: with XWFQ's drain cut the output rose cleanly, while cutting the load-edge sensor, the output sink or the gate hold changed nothing. Released from a short, the output charges at the limiter's current less the load, (33 - 10) mA into 100 pF or about 230 V/us by hand, the pull-up's sensor answers with up to 350 uA into the gate (346 uA at ff_hot, measured at a 0 V source in the switch's place on the fast path's schematic), and the amplifier, with FB far below REF, pulls the gate back with its full sink: a relay with delay, as in R1. The switch XWEN that turns the pull-up off while the gate hold acts now also limits its current: one 2/0.5 device in place of six 2/0.15 fingers, about 56, 84 and 123 uA at ss_cold, tt and ff_hot. A new stretch row, `release_ringing`, prints the ringing ratio of the release (`ringing.ctl` on the output from the release until it stays within 10 mV), which read 9.7 to 18.4 before the change.
 
 Five limits were run with the step deck at every load capacitance and both levels, and with the short deck, at the three corners and both inputs (extracted core, the device changed in the extracted netlist): 0.42/0.5 (about 25 uA at ff_hot), 0.84/0.5, 1.26/0.5, 2/0.5 and 3/0.5. The smaller the limit, the lower the release's ringing ratio (1.37, 1.41, 1.47, 1.53 and 2.23 at ff_hot) and the higher the overshoot at 0.1 mA (244, 237, 230, 223 and 217 mV into 10 pF at ff_hot against the 250 mV target). 1.26/0.5 was tried first, in a whole `signoff run signoff/bombo_rail.toml`: it took the overshoot from no load into 100 pF to 255.2 mV at ff_hot and 1.7 V, past the 250 mV target row, so 2/0.5 was kept (246.1 mV there, and a ringing ratio of 1.41 to 1.53 on release, `signoff sim` of the step and short decks at the three corners). That run also found the loop deck's operating point falling back to a transient at ss_cold and 1.7 V, one load without a crossover, and the loop deck now takes the accuracy deck's guess. With 2/0.5 (the same `signoff sim` runs) the overshoot from no load into 10 pF fell from 449 to 323.4 mV (ff_hot, 1.95 V) and that step's ringing ratio from 2.03 to at most 1.17, so the pending row zero_cl_ringing_unload is met, and the output released into no load now reads 1.399 to 1.401 V, which meets the stretch row release_noload_output. Settling after the 10 to 0.1 mA edge with 470 pF went from 5.17 to 5.31 us and after the edge to no load into 100 pF stayed near 5.3 us, both rows that already stood in signoff/pending.
 
 ## The input-edge path at rest under mismatch (open)
 
-In `signoff run signoff/bombo_rail.toml` on commit 3ec9887 the output rows hold, but at ss_cold three of the 30 mismatch samples sit 20 to 24 mV low at no load and 1.95 V (1.3763 V in sample 17), and the low output row's mean less three sigma reads 1.3742 V against 1.372 V; the high row reads 1.4171 V. An operating point of sample 17 at 1.95 V and no load has the input-edge path's ERU at 1.01 V, 0.94 V below VIN: its bleed, 1.5 times the idle copy at nominal, falls below the copy in that sample, so ERD conducts at rest and six copies of it pull the pass gate up while the amplifier, at its floor bias, must sink them. The copies and bleeds are 1/1 and 2/1 devices at tens of nanoamperes, in weak inversion, where 18 mV of threshold difference, three sigma of a 1/1 pfet_01v8, halves a current at -40 C. The string's idle current is set by a replica of its gate-source loop (ERB and ERN against ECG and EGN), not by a mirror, and the bleed comes from a separate diode (EPB), so the three sigma ratio of copy to bleed reaches about two by hand (threshold sigmas of the kit's mismatch rule), against the 1.5 that the bleed allows. The earlier run (SR on 3164f62) drew other samples (the pull-up's switch changed the number of devices, and with it every later device's draw) and read 1.3876 and 1.4068 V. Not fixed in this session: a larger bleed ratio widens the path's dead zone and takes its charge below the block's 40% row (42.7% now), and larger copies slow ERU. One attempt was run and not kept (working tree after commit ac188e5, reverted):
+In `signoff run signoff/bombo_rail.toml` on commit 3ec9887 the output rows hold, but at ss_cold three of the 30 mismatch samples sit 20 to 24 mV low at no load and 1.95 V (1.3763 V in sample 17), and the low output row's mean less three sigma reads 1.3742 V against 1.372 V; the high row reads 1.4171 V. An operating point of sample 17 at 1.95 V and no load has the input-edge path's ERU at 1.01 V, 0.94 V below VIN: its bleed, 1.5 times the idle copy at nominal, falls below the copy in that sample, so ERD conducts at rest and six copies of it pull the pass gate up while the amplifier, at its floor bias, must sink them. The copies and bleeds are 1/1 and 2/1 devices at tens of nanoamperes, in weak inversion, where 18 mV of threshold difference, three sigma of a 1/1 pfet_01v8, halves a current at -40 C (by hand, with n = 1.3). The string's idle current is set by a replica of its gate-source loop (ERB and ERN against ECG and EGN), not by a mirror, and the bleed comes from a separate diode (EPB), so the three sigma ratio of copy to bleed reaches about two by hand (threshold sigmas of the kit's mismatch rule), against the 1.5 that the bleed allows. The earlier run (SR on 3164f62) drew other samples (the pull-up's switch changed the number of devices, and with it every later device's draw) and read 1.3876 and 1.4068 V. Not fixed in this session: a larger bleed ratio widens the path's dead zone and takes its charge below the block's 40% row (42.7% now), and larger copies slow ERU. One attempt was run and not kept (working tree after commit ac188e5, reverted):
 
 1. Each bleed taken from the string's own diode on the other side, ERL as five 2/1 copies of EGP and EFL as five 2/1 copies of EGN, 2.5 times the idle copy. Copy and bleed then follow the same string current, and an edge that raises one side's copy cuts the other side's bleed. With it `signoff sim` of the accuracy deck at ss_cold with 30 samples read 1.3927 to 1.4071 V (the outliers gone), the block's own run PASS with 43.0%, and the quiescent current at tt was unchanged (20.01 and 20.48 uA). But the line deck at ff_hot and no load went from 82 to 148 mV: after the rising edge the output fell to 1.251 V, because the five bleed gates add about 90 fF to EP, a 50 nA node, which then recovers slowly and leaves the pull-up on after the edge. With ERQ and EFQ at five copies in place of six the same case read 115.5 mV, and at four 94.5 mV at no load and 95.8 mV at 0.1 mA (ff_hot), within the 100 mV row but with 4 mV to spare and with the block's charge at 29 to 31% of the 12-copy reference (43.5 to 46.5% of its own eight). With no time left in the stop for the crossings and the documents that a gain of eight would change, the block went back to the drawn form.
 
