@@ -250,5 +250,5 @@ The pass device's 500 fingers take about 3,000 um2 with taps and a guard ring, a
 - The model covers the behaviour listed above and no other. It has no noise, no supply rejection beyond the line term and Cgs, and no temperature dependence beyond its corner's parameters.
 - Start-up is shown at no load, and with a 10 mA load edge 3 us after the output enters its window.
 - The short and its release are run without mismatch samples. The current limit's loop has less than 10 dB of gain margin in a short at ff_hot, and the release rings past the 1.5 ratio of its stretch row at tt, ff_hot and two of the crossings (stretch rows).
-- The input-edge path's rest state is not held by a row of its own: in three of 30 samples at ss_cold it pulls the gate up at rest, which the output rows see (20 to 24 mV low at no load), but no row bounds the path's idle current.
+- The input-edge path's rest state is not held by a row of its own: in three of 30 samples at ss_cold it pulls the gate up at rest, which the output rows see (20 to 24 mV low at no load, SR), but no row bounds the path's idle current.
 - No supply-ripple bench was run with the input-edge path.

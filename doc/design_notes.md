@@ -219,8 +219,12 @@ Five limits were run with the step deck at every load capacitance and both level
 
 ## The input-edge path at rest under mismatch (open)
 
-In `signoff run signoff/bombo_rail.toml` on commit 3ec9887 the output rows hold, but at ss_cold three of the 30 mismatch samples sit 20 to 24 mV low at no load and 1.95 V (1.3763 V in sample 17), and the low output row's mean less three sigma reads 1.3742 V against 1.372 V; the high row reads 1.4171 V. An operating point of sample 17 at 1.95 V and no load has the input-edge path's ERU at 1.01 V, 0.94 V below VIN: its bleed, 1.5 times the idle copy at nominal, falls below the copy in that sample, so ERD conducts at rest and six copies of it pull the pass gate up while the amplifier, at its floor bias, must sink them. The copies and bleeds are 1/1 and 2/1 devices at tens of nanoamperes, in weak inversion, where 18 mV of threshold difference, three sigma of a 1/1 pfet_01v8, halves a current at -40 C (by hand, with n = 1.3). The string's idle current is set by a replica of its gate-source loop (ERB and ERN against ECG and EGN), not by a mirror, and the bleed comes from a separate diode (EPB), so the three sigma ratio of copy to bleed reaches about two by hand (threshold sigmas of the kit's mismatch rule), against the 1.5 that the bleed allows. The earlier run (SR on 3164f62) drew other samples (the pull-up's switch changed the number of devices, and with it every later device's draw) and read 1.3876 and 1.4068 V. Not fixed in this session: a larger bleed ratio widens the path's dead zone and takes its charge below the block's 40% row (42.7% now), and larger copies slow ERU. One attempt was run and not kept (working tree after commit ac188e5, reverted):
+In `signoff run signoff/bombo_rail.toml` on commit 7d0d7b7 (and in CI on f02b6ed, with the same figures) the output rows hold, but at ss_cold three of the 30 mismatch samples sit 20 to 24 mV low at no load and 1.95 V (1.3763 V in sample 17), and the low output row's mean less three sigma reads 1.3742 V against 1.372 V; the high row reads 1.4171 V. An operating point of sample 17 at 1.95 V and no load has the input-edge path's ERU at 1.01 V, 0.94 V below VIN: its bleed, 1.5 times the idle copy at nominal, falls below the copy in that sample, so ERD conducts at rest and six copies of it pull the pass gate up while the amplifier, at its floor bias, must sink them. The copies and bleeds are 1/1 and 2/1 devices at tens of nanoamperes, in weak inversion, where 18 mV of threshold difference, three sigma of a 1/1 pfet_01v8, halves a current at -40 C (by hand, with n = 1.3). The string's idle current is set by a replica of its gate-source loop (ERB and ERN against ECG and EGN), not by a mirror, and the bleed comes from a separate diode (EPB), so the three sigma ratio of copy to bleed reaches about two by hand (threshold sigmas of the kit's mismatch rule), against the 1.5 that the bleed allows. The earlier run (SR on 3164f62) drew other samples (the pull-up's switch changed the number of devices, and with it every later device's draw) and read 1.3876 and 1.4068 V. Not fixed in this session: a larger bleed ratio widens the path's dead zone and takes its charge below the block's 40% row (42.7% now), and larger copies slow ERU. One attempt was run and not kept (working tree after commit ac188e5, reverted):
 
 1. Each bleed taken from the string's own diode on the other side, ERL as five 2/1 copies of EGP and EFL as five 2/1 copies of EGN, 2.5 times the idle copy. Copy and bleed then follow the same string current, and an edge that raises one side's copy cuts the other side's bleed. With it `signoff sim` of the accuracy deck at ss_cold with 30 samples read 1.3927 to 1.4071 V (the outliers gone), the block's own run PASS with 43.0%, and the quiescent current at tt was unchanged (20.01 and 20.48 uA). But the line deck at ff_hot and no load went from 82 to 148 mV: after the rising edge the output fell to 1.251 V, because the five bleed gates add about 90 fF to EP, a 50 nA node, which then recovers slowly and leaves the pull-up on after the edge. With ERQ and EFQ at five copies in place of six the same case read 115.5 mV, and at four 94.5 mV at no load and 95.8 mV at 0.1 mA (ff_hot), within the 100 mV row but with 4 mV to spare and with the block's charge at 29 to 31% of the 12-copy reference (43.5 to 46.5% of its own eight). With no time left in the stop for the crossings and the documents that a gain of eight would change, the block went back to the drawn form.
 
 The next step is a bleed whose gate node is not a slow string node: a separate low-impedance copy of the string current for each bleed, or smaller bleed devices on EP and GE, checked against the line row at ff_hot and no load, the edge-share row and the output rows' 30 samples at ss_cold.
+
+## Planted faults too slow for CI
+
+With the limiter in, the run of `signoff run signoff/bombo_rail.toml` on commit 645c9c9 spent over seven minutes a corner on pair_standard_vt, whose accuracy deck, with the pair on standard-threshold devices, reaches almost no operating point from the guess and falls back point by point, and about 330 s on cc_one_unit, whose model bench reruns at every corner on two threads (times from the run's log files). Together with the crossings, CI would have run near 28 minutes by a sum of the two runs' times. pair_standard_vt now fails the amplifier's own gain row in signoff/br_error_amp.toml (46.9 dB at ss_cold against 54 dB), and cc_one_unit the step deck's undershoot target (323.0 mV at ff_hot), each found first with `signoff sim` on a patched copy. In CI on f02b6ed the faults of signoff/bombo_rail.toml took 40 s, and the whole of CI 1,270 s. The model bench lost its planted fault: its rows still run in every sign-off, but no patch proves that they see a change of Cc.
