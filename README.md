@@ -27,7 +27,7 @@ For chip-level simulation, `model/bombo_rail.sv` is a real-number SystemVerilog 
 | GND | supply | ground and substrate |
 | VOUT | output | 1.4 V, 0 to 10 mA, 100 pF external load |
 | EN | input | enable, VIN-level CMOS. Low shunts IBIAS to GND, turns every bias off and pulls the pass gate to VIN. |
-| VREF | input | 0.7 V reference, into a gate only |
+| VREF | input | 0.7 V reference, into a gate only, from a source of at most 10 kOhm |
 | IBIAS | input | 1 uA bias current pushed into the pin |
 
 ## Blocks
@@ -71,7 +71,7 @@ Every figure in the tables below comes from one run, `signoff run signoff/bombo_
 | Supply rejection at 10 kHz, 10 mA | at least 35 dB | 40.8 dB | ff_hot, 1.7 V | SR | met |
 | Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 1.5 dB | ff_hot, 1.7 V | SR | missed |
 | Quiescent current, no load | at most 25 uA (design target 21 uA) | 20.48 uA | tt, 1.95 V | SR | met |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 53.1 uVrms | ff_hot | SR | met |
+| Output noise at 10 mA, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 53.1 uVrms | ff_hot | SR | met |
 | Output after start-up and 5 mA | 1.372 to 1.428 V | 1.400 V | every corner | SR | met |
 | Start-up time from EN | at most 100 us | 34.4 us | ss_cold | SR | met |
 | Start-up peak | at most 1.7 V | 1.401 V | tt | SR | met |

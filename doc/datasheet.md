@@ -41,7 +41,10 @@ The error amplifier is a folded cascode with a pfet_01v8_lvt input pair. The pas
 | Load capacitance | 10 | 100 | 470 | pF |
 | Temperature | -40 | 27 | 105 | C |
 | VREF | | 0.7 | | V |
+| VREF source resistance | | | 10 | kOhm |
 | IBIAS | | 1 | | uA |
+
+The rows were run with VREF through 10 kOhm. A higher source resistance lowers the phase margin at full load below 45 degrees.
 
 ## Electrical characteristics
 
@@ -246,7 +249,7 @@ The pass device's 500 fingers take about 3,000 um2 with taps and a guard ring, a
 - br_pass, Cc and Rz are not drawn, and the top level that joins the blocks is not drawn. The wiring between blocks is an estimate in `cells/bombo_rail.spice`.
 - Extraction is capacitance only. Resistance of the wiring, above all in the pass device's source and drain, is not in any figure.
 - The offset is sampled at tt alone, as the specification judges it. The output rows sample mismatch at every corner.
-- Noise is a .noise estimate, and the 1 MHz rejection misses its stretch figure.
+- Noise is a .noise estimate, and the 1 MHz rejection misses its stretch figure. Noise is given at 10 mA. At no load it is higher, and it misses the 100 uVrms stretch figure at ss, 105 C.
 - The model covers the behaviour listed above and no other. It has no noise, no supply rejection beyond the line term and Cgs, and no temperature dependence beyond its corner's parameters.
 - Start-up is shown at no load, and with a 10 mA load edge 3 us after the output enters its window.
 - The short and its release are run without mismatch samples. The current limit's loop has less than 10 dB of gain margin in a short at ff_hot, and the release rings past the 1.5 ratio of its stretch row at tt, ff_hot and two of the crossings (stretch rows).
