@@ -777,7 +777,7 @@ def br_boost():
 
 
 def br_input_edge():
-    """Input-edge path: an NMOS row, a VIN well row, and the slope capacitor on top."""
+    """Input-edge path: an NMOS row, a VIN well row, and the capacitors on top."""
     blk = Block("br_input_edge")
     ports = ["VIN", "GND", "EN", "VG", "FI"]
     junctions = {}
@@ -785,40 +785,47 @@ def br_input_edge():
         "XEFB": ("EPB", "FI", "GND"), "XEPB": ("EPB", "EPB", "VIN"), "XERP": ("EBG", "EPB", "VIN"),
         "XERB": ("EBG", "EBG", "ENR"), "XERN": ("ENR", "ENR", "GND"),
         "XEGP": ("EP", "EP", "VIN"), "XECG": ("EP", "EBG", "GE"), "XEGN": ("GE", "GE", "GND"),
+        "XESP": ("ESP", "ESP", "VIN"), "XESC": ("ESP", "EBG", "ESN"), "XESN": ("ESN", "ESN", "GND"),
         "XERC": ("ERU", "GE", "GND"), "XERD": ("ERU", "ERU", "VIN"), "XERQ": ("VG", "ERU", "VIN"),
-        "XERL": ("ERU", "EPB", "VIN"),
+        "XERL": ("ERU", "ESP", "VIN"),
         "XEFC": ("EFD", "EP", "VIN"), "XEFD": ("EFD", "EFD", "GND"), "XEFQ": ("VG", "EFD", "GND"),
-        "XEFL": ("EFD", "ENR", "GND"),
+        "XEFL": ("EFD", "ESN", "GND"),
         "XEUA": ("ERU", "EN", "VIN"), "XEUB": ("EP", "EN", "VIN"),
     }
 
-    # stack the NMOS row, the VIN well row and the capacitor's track
-    yn, wn = 3.0, 2.0
-    add_tracks(blk, "n", yn + FIRST, -TRACK_PITCH, ["GND", "FI", "ENR", "GE", "EFD"])
-    top = add_tracks(blk, "n", yn + wn - FIRST, TRACK_PITCH, ["EBG", "EPB", "EP", "ERU", "VG"])
-    wp = 2.0
-    low = ["EPB", "EP", "ERU", "EN"]
+    # stack the NMOS row, the VIN well row and the capacitors' tracks
+    yn, wn = 3.0, 4.0
+    add_tracks(blk, "n", yn + FIRST, -TRACK_PITCH, ["GND", "FI", "ENR", "GE", "EFD", "ESN"])
+    top = add_tracks(blk, "n", yn + wn - FIRST, TRACK_PITCH, ["EBG", "EPB", "EP", "ERU", "VG", "ESP"])
+    wp = 8.0
+    low = ["EPB", "EP", "ERU", "EN", "ESP"]
     yp = top + len(low) * TRACK_PITCH - FIRST
     add_tracks(blk, "p", yp + FIRST, -TRACK_PITCH, low)
     top = add_tracks(blk, "p", yp + wp + NEAR, TRACK_PITCH, ["VIN", "EBG", "EFD", "VG"])
-    top = add_tracks(blk, "cap", top + TRACK_PITCH, TRACK_PITCH, ["GE"])
+    top = add_tracks(blk, "cap", top + TRACK_PITCH, TRACK_PITCH, ["GE", "ESP", "ESN"])
 
-    # draw the string, its bias and both mirrors
-    # The bleeds XERL and XEFL sit beside the copies they cancel, so that their ratio holds at the corners.
+    # draw the strings, their bias and both mirrors
+    # Each bleed sits in the section of the reference diode that it copies, between its fingers.
     rows = {
         "n": (yn, wn, "GND", False, [
             ("mos", 10.0, 0.6, ["EPB", "GND"], ["XEFB"], {"FI": "bottom"}, ()),
-            ("mos", 1.0, 1.0, ["EBG", "ENR", "GND"] + ["EFD", "GND"] * 3, ["XERB", "XERN"] + ["XEFL"] * 6,
-             {"EBG": "top", "ENR": "bottom"}, ()),
+            ("mos", 2.0, 2.0, ["EBG", "ENR", "GND"], ["XERB", "XERN"], {"EBG": "top", "ENR": "bottom"}, ()),
             "tap",
-            ("mos", 1.0, 2.0, ["EP", "GE", "GND", "ERU", "GND"], ["XECG", "XEGN", "XERC", "XERC"],
+            ("mos", 2.0, 4.0, ["EP", "GE", "GND", "ERU", "GND"], ["XECG", "XEGN", "XERC", "XERC"],
              {"EBG": "top", "GE": "bottom"}, ()),
+            "tap",
+            ("mos", 2.0, 4.0, ["EFD", "GND", "ESN", "ESP", "ESN", "GND", "EFD", "GND"],
+             ["XEFL", "XESN", "XESC", "XESC", "XESN", "XEFL", "XEFL"], {"EBG": "top", "ESN": "bottom"}, ()),
+            "tap",
             ("mos", 0.5, 1.0, ["EFD", "GND"] + ["VG", "GND"] * 3, ["XEFD"] + ["XEFQ"] * 6, {"EFD": "bottom"}, ())]),
         "p": (yp, wp, "VIN", True, [
-            ("mos", 1.0, 1.0, ["EPB", "VIN"] + ["ERU", "VIN"] * 3 + ["EBG"], ["XEPB"] + ["XERL"] * 6 + ["XERP"],
-             {"EPB": "bottom"}, ()),
+            ("mos", 1.0, 1.0, ["EPB", "VIN", "EBG"], ["XEPB", "XERP"], {"EPB": "bottom"}, ()),
             "tap",
-            ("mos", 1.0, 2.0, ["EP", "VIN", "EFD", "VIN"], ["XEGP", "XEFC", "XEFC"], {"EP": "bottom"}, ()),
+            ("mos", 2.0, 4.0, ["EP", "VIN", "EFD", "VIN"], ["XEGP", "XEFC", "XEFC"], {"EP": "bottom"}, ()),
+            "tap",
+            ("mos", 4.0, 8.0, ["ERU", "VIN", "ESP", "VIN", "ERU", "VIN"], ["XERL", "XESP", "XESP", "XERL", "XERL"],
+             {"ESP": "bottom"}, ()),
+            "tap",
             ("mos", 0.5, 1.0, ["ERU", "VIN"] + ["VG", "VIN"] * 3, ["XERD"] + ["XERQ"] * 6, {"ERU": "bottom"}, ()),
             ("mos", 0.15, 1.0, ["ERU", "VIN", "EP"], ["XEUA", "XEUB"], {"EN": "bottom"}, ())]),
     }
@@ -833,19 +840,21 @@ def br_input_edge():
     crossing = [net for net, rows_of in seen.items() if len(rows_of) > 1]
     x_right = add_trunks(blk, max(ends.values()) + 1.0, crossing)
 
-    # place the capacitor over a VIN met3 plate above the tracks
-    # Its top plate is GE, so the bottom plate's substrate parasitic lands on VIN, not on the string.
+    # place the capacitors over a VIN met3 plate above the tracks
+    # Their top plates are GE, ESP and ESN, so the bottom plate's substrate parasitic lands on VIN.
     y_plate = top + 1.5
-    size = 30.0
     x1 = 1.0
-    mim(blk, x1, y_plate + 1.0, size, size)
-    pad_x = min(x1 + size / 2, blk.trunks["GE"]) - 0.5
-    pad_y = blk.tracks[("cap", "GE")][0]
-    via2_pad(blk, pad_x, pad_y)
-    blk.tracks[("cap", "GE")][1].append(pad_x)
-    blk.box("met4", pad_x + 0.1, pad_y, pad_x + 1.1, y_plate + 2.0)
-    plate_x2 = x1 + size + 1.0
-    blk.box("met3", 0.0, y_plate, plate_x2, y_plate + size + 2.0)
+    plate_x2 = 0.0
+    for net, size in (("GE", 30.0), ("ESP", 14.0), ("ESN", 8.0)):
+        mim(blk, x1, y_plate + 1.0, size, size)
+        pad_x = min(x1 + size / 2, blk.trunks[net]) - 0.5
+        pad_y = blk.tracks[("cap", net)][0]
+        via2_pad(blk, pad_x, pad_y)
+        blk.tracks[("cap", net)][1].append(pad_x)
+        blk.box("met4", pad_x + 0.1, pad_y, pad_x + 1.1, y_plate + 2.0)
+        plate_x2 = x1 + size + 1.0
+        x1 = plate_x2 + 1.0
+    blk.box("met3", 0.0, y_plate, plate_x2, y_plate + 32.0)
 
     # tie the plate down to the VIN track along the left edge
     vin_y = blk.tracks[("p", "VIN")][0]
@@ -854,7 +863,8 @@ def br_input_edge():
     blk.box("via2", strap_x - VIA2 / 2, vin_y - VIA2 / 2, strap_x + VIA2 / 2, vin_y + VIA2 / 2)
 
     # give the junctions per finger of the devices netlisted as copies
-    for name, copies in (("XERC", 2), ("XEFC", 2), ("XERL", 6), ("XEFL", 6), ("XERQ", 6), ("XEFQ", 6)):
+    for name, copies in (("XERC", 2), ("XEFC", 2), ("XESP", 2), ("XESC", 2), ("XESN", 2), ("XERL", 3),
+                         ("XEFL", 3), ("XERQ", 6), ("XEFQ", 6)):
         junctions[name] = {k: [v / copies for v in junctions[name][k]] for k in "ds"}
 
     finish_tracks(blk, -0.8, max(x_right, plate_x2), ports)
