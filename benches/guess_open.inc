@@ -18,8 +18,8 @@
 + v(xdut.xfp.hc)=0.00 v(xdut.xfp.kx)={vguess} v(xdut.xfp.kxb)=0.00 v(xdut.xfp.nr)=0.62
 + v(xdut.xfp.os)=0.00 v(xdut.xfp.pd)={vguess-0.65} v(xdut.xfp.vbg)=1.35
 + v(xdut.xfp.vbu)={vguess-1.11} v(xdut.xfp.vbw)={vguess-1.20} v(xdut.xfp.we)={vguess}
-+ v(xdut.xie.ebg)=1.22 v(xdut.xie.enr)=0.55 v(xdut.xie.ep)={vguess-1.07}
-+ v(xdut.xie.esn)=0.55 v(xdut.xie.esp)={vguess-1.09}
-+ v(xdut.xie.epb)={vguess-1.00} v(xdut.xie.ge)=0.55 v(xdut.xlm.lm)={vguess-1.13}
++ v(xdut.xie.ebg)=1.25 v(xdut.xie.enr)=0.56 v(xdut.xie.ep)={vguess-1.06}
++ v(xdut.xie.esn)=0.56 v(xdut.xie.esp)={vguess-1.07}
++ v(xdut.xie.epb)={vguess-1.02} v(xdut.xie.ge)=0.56 v(xdut.xlm.lm)={vguess-1.13}
 + v(xdut.xlm.ln)=0.01 v(xdut.xlm.ls)=0.69 v(xdut.xsm.enb)=0.00 v(xdut.xsm.fp)={vguess-1.17}
 + v(xdut.xsm.ns)=0.07 v(xdut.xsm.sns)=1.41 v(xdut.xsm.vx)={0.09-0.14*(vguess-1.7)}

@@ -19,10 +19,10 @@
 + v(xdut.xcore.xfp.hc)=0.00 v(xdut.xcore.xfp.kx)={vguess} v(xdut.xcore.xfp.kxb)=0.00
 + v(xdut.xcore.xfp.nr)=0.62 v(xdut.xcore.xfp.os)=0.00 v(xdut.xcore.xfp.pd)={vguess-0.65}
 + v(xdut.xcore.xfp.vbg)=1.35 v(xdut.xcore.xfp.vbu)={vguess-1.11}
-+ v(xdut.xcore.xfp.vbw)={vguess-1.20} v(xdut.xcore.xfp.we)={vguess} v(xdut.xcore.xie.ebg)=1.22
-+ v(xdut.xcore.xie.enr)=0.55 v(xdut.xcore.xie.ep)={vguess-1.07}
-+ v(xdut.xcore.xie.esn)=0.55 v(xdut.xcore.xie.esp)={vguess-1.09}
-+ v(xdut.xcore.xie.epb)={vguess-1.00} v(xdut.xcore.xie.ge)=0.55 v(xdut.xcore.xlm.lm)={vguess-1.13}
++ v(xdut.xcore.xfp.vbw)={vguess-1.20} v(xdut.xcore.xfp.we)={vguess} v(xdut.xcore.xie.ebg)=1.25
++ v(xdut.xcore.xie.enr)=0.56 v(xdut.xcore.xie.ep)={vguess-1.06}
++ v(xdut.xcore.xie.esn)=0.56 v(xdut.xcore.xie.esp)={vguess-1.07}
++ v(xdut.xcore.xie.epb)={vguess-1.02} v(xdut.xcore.xie.ge)=0.56 v(xdut.xcore.xlm.lm)={vguess-1.13}
 + v(xdut.xcore.xlm.ln)=0.01 v(xdut.xcore.xlm.ls)=0.69 v(xdut.xcore.xsm.enb)=0.00
 + v(xdut.xcore.xsm.fp)={vguess-1.17} v(xdut.xcore.xsm.ns)=0.07 v(xdut.xcore.xsm.sns)=1.41
 + v(xdut.xcore.xsm.vx)={0.09-0.14*(vguess-1.7)}

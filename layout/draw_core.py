@@ -808,7 +808,7 @@ def br_input_edge():
     # Each bleed sits in the section of the reference diode that it copies, between its fingers.
     rows = {
         "n": (yn, wn, "GND", False, [
-            ("mos", 10.0, 0.6, ["EPB", "GND"], ["XEFB"], {"FI": "bottom"}, ()),
+            ("mos", 10.0, 0.9, ["EPB", "GND"], ["XEFB"], {"FI": "bottom"}, ()),
             ("mos", 2.0, 2.0, ["EBG", "ENR", "GND"], ["XERB", "XERN"], {"EBG": "top", "ENR": "bottom"}, ()),
             "tap",
             ("mos", 2.0, 4.0, ["EP", "GE", "GND", "ERU", "GND"], ["XECG", "XEGN", "XERC", "XERC"],
@@ -821,9 +821,9 @@ def br_input_edge():
         "p": (yp, wp, "VIN", True, [
             ("mos", 1.0, 1.0, ["EPB", "VIN", "EBG"], ["XEPB", "XERP"], {"EPB": "bottom"}, ()),
             "tap",
-            ("mos", 2.0, 4.0, ["EP", "VIN", "EFD", "VIN"], ["XEGP", "XEFC", "XEFC"], {"EP": "bottom"}, ()),
+            ("mos", 1.5, 6.0, ["EP", "VIN", "EFD", "VIN"], ["XEGP", "XEFC", "XEFC"], {"EP": "bottom"}, ()),
             "tap",
-            ("mos", 4.0, 8.0, ["ERU", "VIN", "ESP", "VIN", "ERU", "VIN"], ["XERL", "XESP", "XESP", "XERL", "XERL"],
+            ("mos", 2.0, 8.0, ["ERU", "VIN", "ESP", "VIN", "ERU", "VIN"], ["XERL", "XESP", "XESP", "XERL", "XERL"],
              {"ESP": "bottom"}, ()),
             "tap",
             ("mos", 0.5, 1.0, ["ERU", "VIN"] + ["VG", "VIN"] * 3, ["XERD"] + ["XERQ"] * 6, {"ERU": "bottom"}, ()),
