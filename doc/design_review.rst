@@ -733,8 +733,8 @@ reviewer worked by hand and with single-device ngspice runs of the kit.
      - Serious
      - br_input_edge injects a copy of the input's slope into the pass
        gate in both directions. With the core extracted the line step is
-       at most 91.1 mV (ff_hot, 0.1 mA) in SR on commit 7d0d7b7 and
-       92.2 mV at the crossings (CR, the same commit).
+       at most 86.9 mV (ff_hot, 0.1 mA) in SR on commit 1c3d512 and
+       91.9 mV at the crossings (CR, the same commit).
      - Row ``line_step`` (100 mV at 0, 0.1 and 10 mA, every corner and
        crossing), with ``line_step_target`` (250 mV) kept.
    * - S1
@@ -818,11 +818,11 @@ reviewer worked by hand and with single-device ngspice runs of the kit.
      - The path's idle copies into the gate do not cancel. 27 nA of net
        current moves the output about 4 mV.
      - Serious
-     - Bleeds of 1.5 times the idle copies on both intermediate nodes, so
-       both output copies carry nothing at rest. The idle current into
-       the gate is 0.004 nA at tt and 0.14 nA at ff_hot.
-     - The output rows with 30 samples, and ``idle_gate_na`` printed by
-       the block's bench. No row holds the idle current alone.
+     - Bleeds of 1.5 times the idle copies by device count, mirrored from a
+       second string on the sensor's bias, so both output copies stay off
+       at rest in every sample (design notes).
+     - Rows ``rest_gate`` (block, 200 samples) and ``rest_samples_high``
+       and ``rest_samples_low`` (regulator, 200 samples).
    * - Y5
      - Released into no load, the gate must rise about 0.8 V, the Miller
        kick cuts the pass device off with the output still low, and the

@@ -320,6 +320,24 @@ def mim(blk, x1, y1, w, l):
     blk.box("met4", x1 + 0.1, y1 + 0.1, x1 + w - 0.1, y1 + l - 0.1)
 
 
+def place_mims(blk, y_plate, caps):
+    """MIMs of net -> (x, size) over one met3 plate, each top plate padded down to its cap track.
+
+    Returns the plate's right edge.
+    """
+    for net, (x1, size) in caps.items():
+        mim(blk, x1, y_plate + 1.0, size, size)
+        pad_x = min(x1 + size / 2, blk.trunks[net]) - 0.5
+        pad_y = blk.tracks[("cap", net)][0]
+        via2_pad(blk, pad_x, pad_y)
+        blk.tracks[("cap", net)][1].append(pad_x)
+        blk.box("met4", pad_x + 0.1, pad_y, pad_x + 1.1, y_plate + 2.0)
+    plate_x2 = max(x1 + size for x1, size in caps.values()) + 1.0
+    plate_y2 = y_plate + 1.0 + max(size for _, size in caps.values()) + 1.0
+    blk.box("met3", 0.0, y_plate, plate_x2, plate_y2)
+    return plate_x2
+
+
 def tap_ring(blk, x1, y1, x2, y2, size):
     """A substrate tap ring of width size around a box, contacted on li1."""
     sides = [
@@ -686,17 +704,7 @@ def br_fast_path():
     # Nothing but the plate lies under a capm, which must not straddle any lower layer.
     y_plate = top + 1.5
     # Each pad sits left of its trunk because a track is only drawn rightwards to its trunk.
-    caps = {"GD": (1.0, 24.0), "GU": (27.0, 42.0)}
-    for net, (x1, size) in caps.items():
-        mim(blk, x1, y_plate + 1.0, size, size)
-        pad_x = min(x1 + size / 2, blk.trunks[net]) - 0.5
-        pad_y = blk.tracks[("cap", net)][0]
-        via2_pad(blk, pad_x, pad_y)
-        blk.tracks[("cap", net)][1].append(pad_x)
-        blk.box("met4", pad_x + 0.1, pad_y, pad_x + 1.1, y_plate + 2.0)
-    plate_x2 = max(x1 + size for x1, size in caps.values()) + 1.0
-    plate_y2 = y_plate + 1.0 + max(size for _, size in caps.values()) + 1.0
-    blk.box("met3", 0.0, y_plate, plate_x2, plate_y2)
+    plate_x2 = place_mims(blk, y_plate, {"GD": (1.0, 24.0), "GU": (27.0, 42.0)})
 
     # tie the plate down to the VOUT track along the left edge, clear of the string
     vout_y = blk.tracks[("e", "VOUT")][0]
@@ -843,18 +851,7 @@ def br_input_edge():
     # place the capacitors over a VIN met3 plate above the tracks
     # Their top plates are GE, ESP and ESN, so the bottom plate's substrate parasitic lands on VIN.
     y_plate = top + 1.5
-    x1 = 1.0
-    plate_x2 = 0.0
-    for net, size in (("GE", 30.0), ("ESP", 14.0), ("ESN", 8.0)):
-        mim(blk, x1, y_plate + 1.0, size, size)
-        pad_x = min(x1 + size / 2, blk.trunks[net]) - 0.5
-        pad_y = blk.tracks[("cap", net)][0]
-        via2_pad(blk, pad_x, pad_y)
-        blk.tracks[("cap", net)][1].append(pad_x)
-        blk.box("met4", pad_x + 0.1, pad_y, pad_x + 1.1, y_plate + 2.0)
-        plate_x2 = x1 + size + 1.0
-        x1 = plate_x2 + 1.0
-    blk.box("met3", 0.0, y_plate, plate_x2, y_plate + 32.0)
+    plate_x2 = place_mims(blk, y_plate, {"GE": (1.0, 30.0), "ESP": (33.0, 14.0), "ESN": (49.0, 8.0)})
 
     # tie the plate down to the VIN track along the left edge
     vin_y = blk.tracks[("p", "VIN")][0]

@@ -42,7 +42,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | br_pass | 500 fingers of pfet_01v8 3.6/0.35 um, 11.6 pF cap_mim_m3_1 in series with a 2.6 kOhm res_high_po, gate pull-up while disabled |
 | br_divider | res_high_po divider of eight 16.75 kOhm units 1.41 um wide, interdigitated with end dummies; its ground pin is VSS because ngspice ties every net named GND to node 0 |
 | br_boost | slew boost: a pfet_01v8_lvt pair on FB and REF in its own n-well, a keeper, and a mirror that adds up to 0.7 I_B to the summing node while FB is more than about 10 mV above REF |
-| br_input_edge | input-edge path: a 1.8 pF MIM from VIN into a ground-referred string idling at 50 nA, whose two diodes are copied twice onto intermediate diodes with bleeds of 1.5 times the copies, mirrored six times onto the pass gate as a pull-up on a rising input and a pull-down on a falling one |
+| br_input_edge | input-edge path: a 1.8 pF MIM from VIN into a ground-referred string idling near 65 nA, whose two diodes are copied twice onto intermediate diodes, mirrored six times onto the pass gate as a pull-up on a rising input and a pull-down on a falling one. The bleeds on the intermediate diodes, 1.5 times the copies by count, mirror a second string on the same bias, and MIMs from VIN to that string's diodes lower the active side's bleed during an edge |
 | br_limit | current limit: a sense finger of its own on the pass gate, a tenth of its current against twelve floor units (4 uA), and the excess mirrored with a gain of 6 onto the pass gate as a pull-up |
 
 `bombo_rail_open` brings out the pass device's supply (VINP), the sense fingers' source (VINS) and the divider's ground (GDV) besides the split FB, so that the benches read those currents at sources of their own. `bombo_rail` ties them to VIN, VIN and GND.
@@ -51,15 +51,16 @@ The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire c
 
 ## Results
 
-Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) on commit 7d0d7b7, or, where a table says so, `signoff run signoff/crossings.toml` (CR) on the same commit. In it br_error_amp, br_sense_mirror, br_fast_path, br_divider, br_boost, br_input_edge and br_limit are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run. The commit after it (3ec9887) gives the line deck an operating-point guess; the final CI run's figures are those of `.ci/run` below.
+Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) on commit 7d0d7b7, or, where a table says so, `signoff run signoff/crossings.toml` (CR) on the same commit. Rows marked SN and CN come from the same two runs on commit 1c3d512, which redrew the input-edge path. SN's worst figures for the other rows of these tables round to SR's, or differ by at most 0.2%. In it br_error_amp, br_sense_mirror, br_fast_path, br_divider, br_boost, br_input_edge and br_limit are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run. The commit after it (3ec9887) gives the line deck an operating-point guess; the final CI run's figures are those of `.ci/run` below.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4171 V | ss_cold, mean + 3 sigma | SR | met |
-| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3742 V | ss_cold, mean - 3 sigma | SR | met (see below) |
+| Highest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.4067 V | ss_cold, mean + 3 sigma | SN | met |
+| Lowest output, 0 to 10 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | 1.3924 V | ff_hot, mean - 3 sigma | SN | met |
+| Output at no load, 1.7 and 1.95 V, 200 samples (design row) | 1.372 to 1.428 V | 1.3920 to 1.4080 V | ff_hot low, ss_cold high, mean ± 3 sigma | SN | met |
 | Divider current | at least 8 uA | 8.70 uA | ff_hot | SR | met |
 | Load regulation | at most 1 mV/mA | 0.128 mV/mA | ff_hot | SR | met |
-| Offset sigma at 10 mA | at most 1.5 mV | 1.059 mV | tt, 30 samples | SR | met |
+| Offset sigma at 10 mA | at most 1.5 mV | 1.056 mV | tt, 30 samples | SN | met |
 | Offset sigma at no load | at most 1.5 mV | 1.086 mV | tt, 30 samples | SR | met |
 | Undershoot, 0.1 to 10 mA in 1 us | at most 300 mV (design target 250 mV) | 227.4 mV | ff_hot, 1.7 V | SR | met |
 | Overshoot, 10 to 0.1 mA in 1 us | at most 300 mV (design target 250 mV) | 201.8 mV | ff_hot, 1.7 V | SR | met |
@@ -70,14 +71,14 @@ Every figure in the tables below comes from one run, `signoff run signoff/bombo_
 | Gain margin, 0 to 10 mA (design row) | at least 10 dB | 22.9 dB | ff_hot, 1.95 V | SR | met |
 | Supply rejection at 10 kHz, 10 mA | at least 35 dB | 40.8 dB | ff_hot, 1.7 V | SR | met |
 | Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 1.5 dB | ff_hot, 1.7 V | SR | missed |
-| Quiescent current, no load | at most 25 uA (design target 21 uA) | 20.48 uA | tt, 1.95 V | SR | met |
+| Quiescent current, no load | at most 25 uA (design target 21 uA) | 20.79 uA | tt, 1.95 V | SN | met |
 | Output noise at 10 mA, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 53.1 uVrms | ff_hot | SR | met |
 | Output after start-up and 5 mA | 1.372 to 1.428 V | 1.400 V | every corner | SR | met |
 | Start-up time from EN | at most 100 us | 34.4 us | ss_cold | SR | met |
 | Start-up peak | at most 1.7 V | 1.401 V | tt | SR | met |
 | Model undershoot against the transistors | at most 25% | 12.1% | ff_hot (model 255.0 mV, transistors 227.4 mV) | SR | met |
 | Transistor undershoot in the model bench (design row) | at most 250 mV | 227.4 mV | ff_hot, 1.7 V | SR | met |
-| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 91.1 mV | ff_hot, 0.1 mA | SR | met |
+| Line step, 1.7 to 1.95 V and back in 1 us (design row) | at most 250 mV | 86.9 mV | ff_hot, 0.1 mA | SN | met |
 | VIN minus the pair's common source | at least 0.15 V | 0.204 V | ss_cold | SR | met |
 | Pass gate above the output cascode's 100 mV floor, 10 mA, 1.7 V | above 0 V | 0.081 V | ss_cold | SR | met |
 | Folding nodes above 4 kT/q, 0 and 10 mA | above 0 V | 0.029 V | ff_hot | SR | met |
@@ -85,7 +86,7 @@ Every figure in the tables below comes from one run, `signoff run signoff/bombo_
 | Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | SR | met |
 | Sweep points that fall back to a transient operating point (design row) | 0 | 0 | every sample at every corner | SR | met |
 
-The lowest output holds by 2.2 mV: at ss_cold three of the 30 samples sit 20 to 24 mV low at no load and 1.95 V, because the input-edge path's bleed falls below its idle copy in those samples and the path pulls the pass gate up at rest (design notes: the input-edge path at rest under mismatch). The run on commit 3164f62, whose samples drew other values, read 1.3876 and 1.4068 V.
+The output at no load is also held over 200 samples at every corner, because the input-edge path's rest state depends on the ratio of currents in weak inversion, and a short mismatch run does not see a rare sample that turns it on. Over 200 samples the block's own current into the pass gate at rest reads at most 0.17 nA (ff_hot, leakage) at mean + 3 sigma. Before commit c3c0a4f the path's bleed fell below its copy in 3 of 30 samples at ss_cold, and the output row read 1.3742 V (design notes: the input-edge path at rest under mismatch).
 
 The rows below are the project's own for the one fast path: the ringing ratio after each load edge, the steps from no load with 10 pF and 470 pF, the design's targets on the margins of the specification's rows, and rejection at light load. The figures before come from the light-load revision (commit f5e918a), from runs of the step deck with `low` and `cl` as parameters and of the rejection deck with the load as a parameter, with the core extracted at the three corners and both inputs.
 
@@ -96,7 +97,7 @@ The rows below are the project's own for the one fast path: the ringing ratio af
 | Undershoot, 0 to 10 mA, 10 and 470 pF | at most 300 mV | 415 mV at 10 pF | 419.7 mV | ff_hot, 470 pF, 1.7 V | SR | missed, pending |
 | Overshoot, 10 to 0 mA, 10 and 470 pF | at most 300 mV | 388 mV at 10 pF | 323.4 mV | ff_hot, 10 pF, 1.95 V | SR | missed, pending |
 | Settling after the 0 to 10 mA edge, 10 and 470 pF | at most 5 us | | 1.21 us | ff_hot, 470 pF, 1.7 V | SR | met |
-| Settling after the 10 to 0 mA edge, 10 and 470 pF | at most 5 us | | 15.1 us | tt, 470 pF, 1.7 V | SR | missed, pending |
+| Settling after the 10 to 0 mA edge, 10 and 470 pF | at most 5 us | | 15.3 us | tt, 470 pF, 1.7 V | SN | missed, pending |
 | Model undershoot error (target) | at most 15% | 24.2% | 12.1% | ff_hot | SR | met |
 | Start-up time from EN (target) | at most 50 us | 88.5 us | 34.4 us | ss_cold | SR | met |
 | Rejection at 10 kHz and 10 mA (target) | at least 40 dB | 36.95 dB | 40.8 dB | ff_hot, 1.7 V | SR | met |
@@ -109,8 +110,8 @@ The rows below are the project's own for input edges and the short, in `signoff/
 
 | Row | Limit | Before | Now, worst | Where | Run | Status |
 |---|---|---|---|---|---|---|
-| Line step at 0 mA | at most 100 mV | 204.4 mV (ff_hot) | 82.0 mV | ff_hot | SR | met |
-| Line step at 0.1 mA | at most 100 mV | 178.5 mV (ff_hot) | 91.1 mV | ff_hot | SR | met |
+| Line step at 0 mA | at most 100 mV | 204.4 mV (ff_hot) | 78.6 mV | ff_hot | SN | met |
+| Line step at 0.1 mA | at most 100 mV | 178.5 mV (ff_hot) | 86.9 mV | ff_hot | SN | met |
 | Line step at 10 mA | at most 100 mV | 35.2 mV (ff_hot) | 35.3 mV | ff_hot | SR | met |
 | Rejection at 10 kHz, 0 and 0.1 mA (stretch) | at least 35 dB | 14.6 dB (SR on c43ec81) | 14.7 dB | ff_hot, no load, 1.7 V | SR | missed |
 | Input current with the output shorted, mean of 22 to 40 us | at most 40 mA | 86 to 148 mA | 35.2 mA | tt | SR | met |
@@ -119,11 +120,11 @@ The rows below are the project's own for input edges and the short, in `signoff/
 | Output 20 us after release into no load (stretch) | 1.372 to 1.428 V | 1.368 V (f9c4a05) | 1.3992 V | ff_hot | SR | met |
 | Ringing ratio of the release into 10 mA (stretch) | at most 1.5 | 9.7 to 18.4 (f9c4a05) | 1.53 | ff_hot | SR | missed |
 | Output at 12 mA, 1.7 to 1.95 V | 1.372 to 1.428 V | | 1.4001 to 1.4007 V | every corner | SR | met |
-| Output at 12 mA, mean ± 3 sigma of 30 samples | 1.372 to 1.428 V | | 1.3936 to 1.4071 V | tt | SR | met |
+| Output at 12 mA, mean ± 3 sigma of 30 samples | 1.372 to 1.428 V | | 1.3939 to 1.4065 V | tt | SN | met |
 | Limit loop phase margin in a short and at 40 Ohm (stretch) | at least 45 deg | | 49.7 deg | ff_hot, short | SR | met |
 | Limit loop gain margin (stretch) | at least 10 dB | | 9.7 dB | ff_hot, short | SR | missed |
 
-In the short's first microseconds, before the limit acts, the input current peaks at 86.7 to 142.6 mA (printed by the short deck, no row). At CR's five corners the worst are a short of 35.4 mA (ff, -40 C), a release peak of 1.413 V, a line step of 92.2 mV (ss, 105 C, 0.1 mA) and a release ringing ratio of 1.71 (ss, -40 C, passives high).
+In the short's first microseconds, before the limit acts, the input current peaks at 86.7 to 142.6 mA (printed by the short deck, no row). At CR's five corners the worst are a short of 35.4 mA (ff, -40 C), a release peak of 1.413 V, a line step of 91.9 mV (ss, 105 C, 0.1 mA, CN) and a release ringing ratio of 1.71 (ss, -40 C, passives high).
 
 The rows that miss stay in `signoff/pending` with their figures, and `doc/design_notes.md` records the attempts for each. The rows from the gain margin down in the first table, the no-load offset, the rebound rows, the 250 mV step and line targets, the 21 uA quiescent target and every row of the second and third tables are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz, phase margin at 1 nF and the rows marked stretch gate nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection.
 
@@ -133,7 +134,7 @@ Four circuit faults and one layout fault are planted as patches that the sign-of
 
 ## Layout
 
-`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the seven GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with one row on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block, at commit 7d0d7b7.
+`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the seven GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with rows on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block, at commit 7d0d7b7, and for br_input_edge at commit 1c3d512.
 
 | Block | Configuration | Area | Block row | Worst |
 |---|---|---|---|---|
@@ -142,10 +143,10 @@ Four circuit faults and one layout fault are planted as patches that the sign-of
 | br_fast_path | `signoff/br_fast_path.toml` | 10,553 um2 | bias added to a summing diode while the output falls at 1 V/us, at least 10 uA | 20.7 uA |
 | br_divider | `signoff/br_divider.toml` | 1,813 um2 | ratio error at 3 sigma of 30 samples, within 0.4% | 0.125% |
 | br_boost | `signoff/br_boost.toml` | 1,127 um2 | added bias with FB 40 mV above REF, at least 0.1 uA; and at FB = REF, at most 1 nA | 0.221 uA; 0.010 nA |
-| br_input_edge | `signoff/br_input_edge.toml` | 2,632 um2 | gate charge within a 1 us, 0.25 V input edge, as a share of K.C_S.dVIN, at least 40% | 42.7% |
+| br_input_edge | `signoff/br_input_edge.toml` | 4,468 um2 | gate charge within a 1 us, 0.25 V input edge, as a share of K.C_S.dVIN, at least 40%; and current into the gate at rest, mean + 3 sigma of 200 samples, at most 5 nA | 40.3%; 0.17 nA |
 | br_limit | `signoff/br_limit.toml` | 2,096 um2 | gate pull-up with 60 uA in the limiter's sense finger, at least 50 uA | 121.1 uA |
 
-Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The boost's pair is a common-centroid quad in its own n-well on its common source. The fast path holds the detectors and their two MIM capacitors (1.15 and 3.5 pF) that the sense mirror held before, so the sense mirror now meets its 15,000 um2 stretch area. The string's bias nodes in the fast path carry tens of nanoamperes, so their devices sit at the ends of their rows with short trunks: a few femtofarads of wiring there took much of the boost in the first drawing. The input-edge path and the current limit are NMOS rows under VIN well rows, with a tap strip between sections, because the latch-up rule asks a substrate tap within 15 um of every device. The pass device, Cc and Rz are estimated at 5,800 to 8,800 um2 (doc/design_notes.md).
+Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The boost's pair is a common-centroid quad in its own n-well on its common source. The fast path holds the detectors and their two MIM capacitors (1.15 and 3.5 pF) that the sense mirror held before, so the sense mirror now meets its 15,000 um2 stretch area. The string's bias nodes in the fast path carry tens of nanoamperes, so their devices sit at the ends of their rows with short trunks: a few femtofarads of wiring there took much of the boost in the first drawing. The input-edge path and the current limit are NMOS rows under VIN well rows, with a tap strip between sections, because the latch-up rule asks a substrate tap within 15 um of every device. In the input-edge path each bleed is drawn between the fingers of the reference diode that it copies, and the three MIMs share one VIN plate. The pass device, Cc and Rz are estimated at 5,800 to 8,800 um2 (doc/design_notes.md).
 
 ## Running
 
@@ -178,6 +179,7 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 | startup_step | EN raised at no load; a second run starts a 0 to 10 mA edge 3 us after the first run's output entered its 2% window | entry_us, delay_us, undershoot_mv |
 | boost_dc | br_boost alone, FB swept about REF (its own configuration) | boost_on_ua, boost_off_na |
 | input_edge_charge | br_input_edge alone, the input ramped from 1.7 to 1.95 V in 1 us and back, the pass gate held 0.65 V below it (its own configuration) | rise_share_pct, fall_share_pct, edge_share_pct, rise_tail_pct, fall_tail_pct, idle_gate_na |
+| input_edge_rest | br_input_edge alone, an operating point at 1.7 and 1.95 V with the pass gate held 0.65 V below the input (its own configuration) | rest_gate_na, the larger current into the gate |
 | limit_pull | br_limit alone, its sense finger's current swept (its own configuration) | pull_60u_ua, pull_20u_na, onset_ma |
 | short | 10 mA, the output shorted to ground through 0.1 Ohm from 20 to 40 us with 100 ns ramps, then released into the load of parameter release (10 mA) | iin_short_ma (mean from 22 to 40 us), iin_peak_ma, release_peak_v, release_low_v, vout_after_release_v (20 us after release), ringing_release |
 | overload | operating points at 12 mA at 1.7, 1.8 and 1.95 V | vout_12m_max_v, vout_12m_min_v |
@@ -187,9 +189,10 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 | noise | .noise at 10 mA, 10 Hz to 100 kHz | vn_uvrms |
 | function | EN held low, then raised, then a 5 mA load | vout_v, start_us, peak_v, off_margin_v |
 | line | the input from 1.7 to 1.95 V and back in 1 us edges; parameter load (0, 0.1 and 10 mA) | line_step_mv |
+| rest | operating points at no load at 1.7 and 1.95 V | vout_rest_max_v, vout_rest_min_v |
 | model | command bench `model/model_bench.py`: block runs write the model's parameters, then the transistors and the model take the 0.1 to 10 mA step at 1.7 V | model_undershoot_mv, transistor_undershoot_mv, undershoot_error_pct, model_overshoot_mv, transistor_overshoot_mv |
 
-Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The ringing ratio is the output's total travel over that window (5 us at most), counting only swings larger than 5 mV, divided by the travel of one dip and its return, so a clean dip reads 1. `op_stepped` counts the sweep points that needed gmin or source stepping and `op_fallbacks` those that fell back to a transient operating point, which can leave a detector in a false state. The rebound is how far the output passes its level before the load edge while loaded, or falls below its loaded level after the unload edge, so ringing shows. The accuracy, offset, 12 mA, rejection, loop and line decks include an operating-point guess, `benches/guess_open.inc` or `benches/guess_top.inc` by the level their XDUT is, because under the sign-off's HSPICE-compatible mode every sweep point is solved afresh, and without a guess the points went through gmin or source stepping and some fell back to a transient. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
+Load regulation is the largest of abs(V(0 mA) - V(10 mA)) / 10 mA over the three inputs, so a rising output counts as much as a falling one. Line (`line_mv`) is the largest change of the output from the 1.7 V sweep at any one load. The accuracy deck reads the pass, sense and divider currents at 0 V sources on VINP, VINS and GDV, and the folding nodes and the common source as inner nets, never as device probes. Settling is the time from the start of a load edge until the output stays within 10 mV of its final value. The ringing ratio is the output's total travel over that window (5 us at most), counting only swings larger than 5 mV, divided by the travel of one dip and its return, so a clean dip reads 1. `op_stepped` counts the sweep points that needed gmin or source stepping and `op_fallbacks` those that fell back to a transient operating point, which can leave a detector in a false state. The rebound is how far the output passes its level before the load edge while loaded, or falls below its loaded level after the unload edge, so ringing shows. The accuracy, offset, 12 mA, rest, rejection, loop and line decks include an operating-point guess, `benches/guess_open.inc` or `benches/guess_top.inc` by the level their XDUT is, because under the sign-off's HSPICE-compatible mode every sweep point is solved afresh, and without a guess the points went through gmin or source stepping and some fell back to a transient. The measurements that the decks share live in `benches/*.ctl`, and `tests/` checks each of them against known waveforms and loops. The model bench measures both waveforms with `model/step_measure.py`, which `tests/run_model_check.py` checks against synthetic pairs of known error in both orders and against truncated, garbled, flat and missing input.
 
 ## Documents
 

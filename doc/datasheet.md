@@ -52,6 +52,7 @@ Min and max are taken over the three sign-off corners, tt (1.8 V, 27 C), ss_cold
 
 Runs:
 - SR: `signoff run signoff/bombo_rail.toml` on commit 7d0d7b7.
+- SN and CN: the same two runs on commit 1c3d512, which redrew the input-edge path. Rows marked SN moved with it. SN's worst figures for the rows marked SR round to SR's or differ by at most 0.2%.
 - CR: `signoff run signoff/crossings.toml` on the same commit, five more corners.
 - BD: `signoff run signoff/br_divider.toml` on commit 645c9c9, the divider block alone, extracted (the divider is unchanged since).
 
@@ -59,7 +60,8 @@ The load capacitance range is that of the rows run at 10 pF and 470 pF (SR). Fro
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output voltage, mean ± 3 sigma of 30 samples | 0 to 10 mA, 1.7 to 1.95 V | 1.3742 | | 1.4171 | V | SR, E |
+| Output voltage, mean ± 3 sigma of 30 samples | 0 to 10 mA, 1.7 to 1.95 V | 1.3924 | | 1.4067 | V | SN, E |
+| Output voltage, mean ± 3 sigma of 200 samples | no load, 1.7 and 1.95 V | 1.3920 | 1.4003 | 1.4080 | V | SN, E |
 | Output voltage, nominal | 0 to 10 mA, 1.7 to 1.95 V | 1.3990 | 1.4002 | 1.4004 | V | SR accuracy, E |
 | Load regulation | 0 to 10 mA, worst input | 0.012 | 0.012 | 0.128 | mV/mA | SR, E |
 | Line change | 1.7 to 1.95 V, worst load | 0.192 | 0.207 | 0.254 | mV | SR accuracy, E |
@@ -67,7 +69,7 @@ The load capacitance range is that of the rows run at 10 pF and 470 pF (SR). Fro
 | Amplifier input offset, sigma | no load, 30 samples | | 1.09 | | mV | SR, E |
 | Amplifier input offset, mean | 10 mA, 30 samples | | -0.02 | | mV | SR, E |
 | Divider current | 0 to 10 mA | 8.70 | 10.45 | 12.71 | uA | SR, E |
-| Quiescent current | no load, 1.7 to 1.95 V | | 20.0 to 20.5 | | uA | SR, E |
+| Quiescent current | no load, 1.7 to 1.95 V | | 20.3 to 20.8 | | uA | SN, E |
 | Undershoot | 0.1 to 10 mA in 1 us | 160.2 | 195.5 | 227.4 | mV | SR, E |
 | Overshoot | 10 to 0.1 mA in 1 us | 138.0 | 169.9 | 201.8 | mV | SR, E |
 | Settling to 10 mV after the load edge | | 1.01 | 1.11 | 1.19 | us | SR, E |
@@ -82,9 +84,9 @@ The load capacitance range is that of the rows run at 10 pF and 470 pF (SR). Fro
 | Undershoot and overshoot | 0.1 to 10 mA and back, 10 pF and 470 pF | 122.0 | | 254.2 | mV | SR, E |
 | Undershoot | 0 to 10 mA, 10 pF and 470 pF | 268.0 | 336.2 | 419.7 | mV | SR, E |
 | Overshoot | 10 to 0 mA, 10 pF and 470 pF | 139.3 | 264.1 | 323.4 | mV | SR, E |
-| Line step deviation | 1.7 to 1.95 V and back in 1 us, no load | 76.0 | 76.0 | 82.0 | mV | SR, E |
-| Line step deviation | the same at 0.1 mA | 73.7 | 81.1 | 91.1 | mV | SR, E |
-| Line step deviation | the same at 10 mA | 20.0 | 27.5 | 35.3 | mV | SR, E |
+| Line step deviation | 1.7 to 1.95 V and back in 1 us, no load | 67.7 | 69.2 | 78.6 | mV | SN, E |
+| Line step deviation | the same at 0.1 mA | 77.6 | 80.1 | 86.9 | mV | SN, E |
+| Line step deviation | the same at 10 mA | 20.0 | 27.6 | 35.3 | mV | SN, E |
 | Phase margin | 0, 10 uA, 100 uA, 1, 3 and 10 mA, 100 pF | 60.5 | 73.5 | 83.1 | deg | SR, E |
 | Phase margin | the same loads, 10 pF and 470 pF | 47.6 | | 84.6 | deg | SR, E |
 | Gain margin | the same loads, 100 pF | 22.9 | 23.5 | 32.1 | dB | SR, E |
@@ -127,7 +129,7 @@ The short and its release at each corner, transistors, drawn by `make datasheet`
 
 ## Line step and rejection against load
 
-The input-edge path pushes a copy of the input's slope into the pass gate, so the gate follows a 0.25 V/us input edge at light load as well as at full load. For the 1.7 to 1.95 V and back deck, the deviation is at most 82.0 mV at no load, 91.1 mV at 0.1 mA and 35.3 mV at 10 mA (SR, ff_hot), and 92.2 mV at CR's corners; before the path it was up to 204.4 mV at no load (commit 4c159ee). The path is class B with a dead zone, so it adds nothing to the small-signal rejection, which falls with the load as the loop's gain and bandwidth fall with the adaptive bias:
+The input-edge path pushes a copy of the input's slope into the pass gate, so the gate follows a 0.25 V/us input edge at light load as well as at full load. For the 1.7 to 1.95 V and back deck, the deviation is at most 78.6 mV at no load, 86.9 mV at 0.1 mA and 35.3 mV at 10 mA (SN, ff_hot), and 91.9 mV at CN's corners (ss, 105 C, 0.1 mA); before the path it was up to 204.4 mV at no load (commit 4c159ee). The path is class B with a dead zone, so it adds nothing to the small-signal rejection, which falls with the load as the loop's gain and bandwidth fall with the adaptive bias:
 
 | Load | tt, 1.7 V | tt, 1.95 V | ss_cold, 1.7 V | ss_cold, 1.95 V | ff_hot, 1.7 V | ff_hot, 1.95 V |
 |---|---|---|---|---|---|---|
@@ -143,16 +145,16 @@ The budget is referred to VOUT, where the amplifier's input terms are doubled by
 
 | Term | From | Value at VOUT |
 |---|---|---|
-| Offset, random, 3 sigma | offset bench, 30 samples at tt (SR): sigma 1.059 mV at the input | ±6.35 mV |
-| Offset, systematic | the same samples: mean -0.018 mV at the input | -0.04 mV |
+| Offset, random, 3 sigma | offset bench, 30 samples at tt (SN): sigma 1.056 mV at the input | ±6.34 mV |
+| Offset, systematic | the same samples: mean -0.017 mV at the input | -0.03 mV |
 | Divider ratio, mean ± 3 sigma | br_divider row, 30 samples (BD): 0.125% at ss_cold | ±1.75 mV |
 | Load, 0 to 10 mA | accuracy sweep, load_mv_per_ma 0.128 at ff_hot (SR) | 1.28 mV |
 | Line, 1.7 to 1.95 V | accuracy sweep, line_mv 0.254 at ss_cold (SR) | 0.25 mV |
-| Sum | random terms 6.59 mV, others 1.57 mV | ±8.2 mV |
-| Measured, mean ± 3 sigma | output rows, 30 samples at each corner (SR) | -25.8 to +17.1 mV |
+| Sum | random terms 6.58 mV, others 1.56 mV | ±8.1 mV |
+| Measured, mean ± 3 sigma | output rows, 30 samples at each corner (SN) | -7.6 to +6.7 mV |
 | Specification | ±2% | ±28 mV |
 
-The measured window passes the sum by 17.6 mV on the low side and 8.9 mV on the high side, at ss_cold. The budget has no term for the input-edge path at rest: in three of the 30 samples at ss_cold its bleed falls below its idle copy, it pulls the pass gate up at rest, and the output sits 20 to 24 mV low at no load and 1.95 V (design notes: the input-edge path at rest under mismatch). The low side holds the specification by 2.2 mV.
+The measured window lies inside the sum, by 0.5 mV on the low side (ff_hot) and 1.4 mV on the high side (ss_cold). The input-edge path adds no term. Its bleeds hold 1.5 times its idle copies by device count from a second string on the sensor's own bias, so its outputs into the pass gate stay off at rest in every sample. Over 200 samples its current into the gate reads at most 0.17 nA (ff_hot, leakage) at mean + 3 sigma, and the output at no load 1.3920 to 1.4080 V (SN).
 
 ## Curves
 
@@ -224,7 +226,7 @@ The model agrees with the transistors on the nominal design within 25% on unders
 | br_fast_path | 10,553 um2 | drawn, from `signoff run signoff/br_fast_path.toml` |
 | br_divider | 1,813 um2 | drawn, BD |
 | br_boost | 1,127 um2 | drawn, from `signoff run signoff/br_boost.toml` |
-| br_input_edge | 2,632 um2 | drawn, from `signoff run signoff/br_input_edge.toml` |
+| br_input_edge | 4,468 um2 | drawn, from `signoff run signoff/br_input_edge.toml` on commit 1c3d512 |
 | br_limit | 2,096 um2 | drawn, from `signoff run signoff/br_limit.toml` |
 | br_pass with Cc and Rz | 5,800 to 8,800 um2 | estimate, not drawn |
 
@@ -253,5 +255,5 @@ The pass device's 500 fingers take about 3,000 um2 with taps and a guard ring, a
 - The model covers the behaviour listed above and no other. It has no noise, no supply rejection beyond the line term and Cgs, and no temperature dependence beyond its corner's parameters.
 - Start-up is shown at no load, and with a 10 mA load edge 3 us after the output enters its window.
 - The short and its release are run without mismatch samples. The current limit's loop has less than 10 dB of gain margin in a short at ff_hot, and the release rings past the 1.5 ratio of its stretch row at tt, ff_hot and two of the crossings (stretch rows).
-- The input-edge path's rest state is not held by a row of its own: in three of 30 samples at ss_cold it pulls the gate up at rest, which the output rows see (20 to 24 mV low at no load, SR), but no row bounds the path's idle current.
+- The input-edge path's rest state is held over 200 samples at the three corners and at the two cold crossings. The other rows use 30 samples.
 - No supply-ripple bench was run with the input-edge path.
