@@ -3,6 +3,8 @@
 
 * string bias
 * a long FI unit, 37 nA, into a PMOS diode
+* At 37 nA rather than 25 nA, GE follows an edge sooner, and the line step at ss, 105 C and 0.1 mA
+* stays under 100 mV.
 XEFB EPB FI GND GND sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XEPB EPB EPB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
 
@@ -28,6 +30,8 @@ XEGN GE GE GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.
 * current at every corner, without the capacitor. The bleeds mirror its diodes, so each bleed holds
 * 1.5 times its copy by count and the ratio tracks the sensor. ERK and EFK move the reference
 * diodes with the input, so the bleed of the side that an edge turns on falls during the edge.
+* ESP and ERL are 8/2 so that ESP sits near EP and ESC keeps ECG's drain headroom at ss_cold and
+* 1.7 V. ERK is the larger because the rising edge is the slower one.
 XESP ESP ESP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=1.16 as=1.16 pd=8.29 ps=8.29
 XESC ESP EBG ESN GND sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XESN ESN ESN GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=0.58 as=0.58 pd=4.29 ps=4.29

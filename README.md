@@ -51,7 +51,7 @@ The nets between blocks (VG, VOUT, FB and the bias lines) carry estimated wire c
 
 ## Results
 
-Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) on commit 7d0d7b7, or, where a table says so, `signoff run signoff/crossings.toml` (CR) on the same commit. Rows marked SN and CN come from the same two runs on commit 1c3d512, which redrew the input-edge path. SN's worst figures for the other rows of these tables round to SR's, or differ by at most 0.2%. In it br_error_amp, br_sense_mirror, br_fast_path, br_divider, br_boost, br_input_edge and br_limit are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run. The commit after it (3ec9887) gives the line deck an operating-point guess; the final CI run's figures are those of `.ci/run` below.
+Every figure in the tables below comes from one run, `signoff run signoff/bombo_rail.toml` (SR) on commit 7d0d7b7, or, where a table says so, `signoff run signoff/crossings.toml` (CR) on the same commit. Rows marked SN and CN come from the same two runs on commit 1c3d512, which redrew the input-edge path. SN's worst figures for the other rows of these tables round to SR's or differ by at most 0.1%. In it br_error_amp, br_sense_mirror, br_fast_path, br_divider, br_boost, br_input_edge and br_limit are extracted from their layouts (capacitance only) and br_pass is a schematic, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, passives low) and ff_hot (1.95 V, 105 C, passives high). Accuracy and offset use 30 fixed-seed mismatch samples. Rows that name 1.7 and 1.95 V run at both inputs at every corner. Only the model rows come from the model, and they set it against the transistors of the same run. The commit after it (3ec9887) gives the line deck an operating-point guess; the final CI run's figures are those of `.ci/run` below.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -128,7 +128,7 @@ In the short's first microseconds, before the limit acts, the input current peak
 
 The rows that miss stay in `signoff/pending` with their figures, and `doc/design_notes.md` records the attempts for each. The rows from the gain margin down in the first table, the no-load offset, the rebound rows, the 250 mV step and line targets, the 21 uA quiescent target and every row of the second and third tables are the project's own, in `signoff/regulator.toml` and `signoff/bombo_rail.toml`, held beside the specification's. Supply rejection at 1 MHz, phase margin at 1 nF and the rows marked stretch gate nothing. At 1 MHz the full-load loop gain is close to unity, and without an output capacitor the pass gate's coupling sets the rejection.
 
-CR holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. There the worst figures are undershoot 239.3 mV from 0.1 mA (ss, 105 C, 1.7 V) and 394.4 mV from no load (the same corner), gain margin 13.2 dB with 470 pF (ss, -40 C, passives high, 1.95 V), phase margin 46.7 degrees with 470 pF (ff, 105 C, passives low), supply rejection at 10 kHz 42.3 dB, folding nodes 23.8 mV above 4 kT/q (ff, -40 C) and start-up in 40.3 us (ss, -40 C, passives high). The rows that miss there are listed in `signoff/pending` too.
+CR holds the rows of `signoff/regulator.toml` at five corners that the three above leave out: ss at 105 C with 1.7 V and with 1.95 V, ff at -40 C and 1.7 V, ss at -40 C and 1.7 V with the passives high, and ff at 105 C and 1.7 V with the passives low. There the worst figures in CN are undershoot 239.5 mV from 0.1 mA (ss, 105 C, 1.7 V) and 394.7 mV from no load (the same corner), gain margin 13.2 dB with 470 pF (ss, -40 C, passives high, 1.95 V), phase margin 46.7 degrees with 470 pF (ff, 105 C, passives low), supply rejection at 10 kHz 42.3 dB, folding nodes 23.8 mV above 4 kT/q (ff, -40 C) and start-up in 40.4 us (ss, -40 C, passives high). The output at no load over 200 samples at the two cold crossings reads 1.3926 to 1.4082 V. The rows that miss there are listed in `signoff/pending` too.
 
 Four circuit faults and one layout fault are planted as patches that the sign-off applies to a copy. In SR, cc_one_unit (Cc as one MIM unit in place of four) must fail undershoot_target (it was held against the model bench's model_step_target until that rerun took about 330 s of CI's 30 minutes), boost_sixteen (the load-edge boost drawn with sixteen copies of its sensor diode in place of eight) must fail zero_ringing_load, and limit_threshold_low (the current limit's threshold at a third, an onset near 6 mA) must fail output_12m_low. pair_standard_vt (the input pair as pfet_01v8) must fail the amplifier's gain row in its own configuration: in SR it failed cs_headroom, but the accuracy deck took over seven minutes a corner under it. divider_tap_wrong_bar must fail the divider's LVS in the divider's configuration.
 
@@ -143,7 +143,7 @@ Four circuit faults and one layout fault are planted as patches that the sign-of
 | br_fast_path | `signoff/br_fast_path.toml` | 10,553 um2 | bias added to a summing diode while the output falls at 1 V/us, at least 10 uA | 20.7 uA |
 | br_divider | `signoff/br_divider.toml` | 1,813 um2 | ratio error at 3 sigma of 30 samples, within 0.4% | 0.125% |
 | br_boost | `signoff/br_boost.toml` | 1,127 um2 | added bias with FB 40 mV above REF, at least 0.1 uA; and at FB = REF, at most 1 nA | 0.221 uA; 0.010 nA |
-| br_input_edge | `signoff/br_input_edge.toml` | 4,468 um2 | gate charge within a 1 us, 0.25 V input edge, as a share of K.C_S.dVIN, at least 40%; and current into the gate at rest, mean + 3 sigma of 200 samples, at most 5 nA | 40.3%; 0.17 nA |
+| br_input_edge | `signoff/br_input_edge.toml` | 4,468 um2 | gate charge within a 1 us, 0.25 V input edge, as a share of K.C_S.dVIN, at least 40%; and net current into the gate at rest, mean + 3 sigma of 200 samples, at most 5 nA | 40.3%; 0.17 nA |
 | br_limit | `signoff/br_limit.toml` | 2,096 um2 | gate pull-up with 60 uA in the limiter's sense finger, at least 50 uA | 121.1 uA |
 
 Each is clean in Magic's and KLayout's DRC and matches its schematic in netgen. The input pair is a common-centroid quad (1A 2A 2B 1B) in its own n-well on CS, the sinks, the loads and the summing diode with MNX are interdigitated between dummies, and the divider's units are drawn RDA R1A R2A R2B R1B R1C R2C R2D R1D RDB. The boost's pair is a common-centroid quad in its own n-well on its common source. The fast path holds the detectors and their two MIM capacitors (1.15 and 3.5 pF) that the sense mirror held before, so the sense mirror now meets its 15,000 um2 stretch area. The string's bias nodes in the fast path carry tens of nanoamperes, so their devices sit at the ends of their rows with short trunks: a few femtofarads of wiring there took much of the boost in the first drawing. The input-edge path and the current limit are NMOS rows under VIN well rows, with a tap strip between sections, because the latch-up rule asks a substrate tap within 15 um of every device. In the input-edge path each bleed is drawn between the fingers of the reference diode that it copies, and the three MIMs share one VIN plate. The pass device, Cc and Rz are estimated at 5,800 to 8,800 um2 (doc/design_notes.md).
@@ -179,7 +179,7 @@ Each bench but the model is a plain ngspice deck in `benches/`. The model bench'
 | startup_step | EN raised at no load; a second run starts a 0 to 10 mA edge 3 us after the first run's output entered its 2% window | entry_us, delay_us, undershoot_mv |
 | boost_dc | br_boost alone, FB swept about REF (its own configuration) | boost_on_ua, boost_off_na |
 | input_edge_charge | br_input_edge alone, the input ramped from 1.7 to 1.95 V in 1 us and back, the pass gate held 0.65 V below it (its own configuration) | rise_share_pct, fall_share_pct, edge_share_pct, rise_tail_pct, fall_tail_pct, idle_gate_na |
-| input_edge_rest | br_input_edge alone, an operating point at 1.7 and 1.95 V with the pass gate held 0.65 V below the input (its own configuration) | rest_gate_na, the larger current into the gate |
+| input_edge_rest | br_input_edge alone, an operating point at 1.7 and 1.95 V with the pass gate held 0.65 V below the input (its own configuration) | rest_gate_na, the larger net current into the gate |
 | limit_pull | br_limit alone, its sense finger's current swept (its own configuration) | pull_60u_ua, pull_20u_na, onset_ma |
 | short | 10 mA, the output shorted to ground through 0.1 Ohm from 20 to 40 us with 100 ns ramps, then released into the load of parameter release (10 mA) | iin_short_ma (mean from 22 to 40 us), iin_peak_ma, release_peak_v, release_low_v, vout_after_release_v (20 us after release), ringing_release |
 | overload | operating points at 12 mA at 1.7, 1.8 and 1.95 V | vout_12m_max_v, vout_12m_min_v |

@@ -52,7 +52,7 @@ Min and max are taken over the three sign-off corners, tt (1.8 V, 27 C), ss_cold
 
 Runs:
 - SR: `signoff run signoff/bombo_rail.toml` on commit 7d0d7b7.
-- SN and CN: the same two runs on commit 1c3d512, which redrew the input-edge path. Rows marked SN moved with it. SN's worst figures for the rows marked SR round to SR's or differ by at most 0.2%.
+- SN and CN: the same two runs on commit 1c3d512, which redrew the input-edge path. Rows marked SN moved with it. For the rows marked SR, SN's worst figures round to SR's or differ by at most 0.1%. Their least and typical figures were not compared row by row.
 - CR: `signoff run signoff/crossings.toml` on the same commit, five more corners.
 - BD: `signoff run signoff/br_divider.toml` on commit 645c9c9, the divider block alone, extracted (the divider is unchanged since).
 
@@ -61,7 +61,7 @@ The load capacitance range is that of the rows run at 10 pF and 470 pF (SR). Fro
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Output voltage, mean ± 3 sigma of 30 samples | 0 to 10 mA, 1.7 to 1.95 V | 1.3924 | | 1.4067 | V | SN, E |
-| Output voltage, mean ± 3 sigma of 200 samples | no load, 1.7 and 1.95 V | 1.3920 | 1.4003 | 1.4080 | V | SN, E |
+| Output voltage, mean ± 3 sigma of 200 samples | no load, 1.7 and 1.95 V | 1.3920 | | 1.4080 | V | SN, E |
 | Output voltage, nominal | 0 to 10 mA, 1.7 to 1.95 V | 1.3990 | 1.4002 | 1.4004 | V | SR accuracy, E |
 | Load regulation | 0 to 10 mA, worst input | 0.012 | 0.012 | 0.128 | mV/mA | SR, E |
 | Line change | 1.7 to 1.95 V, worst load | 0.192 | 0.207 | 0.254 | mV | SR accuracy, E |
@@ -96,7 +96,7 @@ The load capacitance range is that of the rows run at 10 pF and 470 pF (SR). Fro
 | Supply rejection | 10 kHz, no load | 14.7 | 15.6 | 17.6 | dB | SR, E |
 | Supply rejection | 1 MHz, 10 mA | 1.5 | 3.6 | 6.7 | dB | SR, E |
 | Output noise, .noise estimate | 10 Hz to 100 kHz, 10 mA | 41.4 | 47.3 | 53.1 | uVrms | SR, E |
-| Start-up time, EN to within 2% | no load | 33.0 | 34.1 | 34.4 | us | SR, E |
+| Start-up time, EN to within 2% | no load | 33.1 | 34.0 | 34.4 | us | SN, E |
 | Start-up peak | no load | 1.399 | 1.401 | 1.401 | V | SR, E |
 | Input current, output shorted through 0.1 Ohm | 10 mA before the short, mean of 2 to 20 us into it | 33.1 | 35.2 | 35.2 | mA | SR, E |
 | Input current peak as the short begins | the same | 86.7 | 112.7 | 142.6 | mA | SR, E |
@@ -105,7 +105,7 @@ The load capacitance range is that of the rows run at 10 pF and 470 pF (SR). Fro
 | Output 20 us after the short's release | into no load | 1.3992 | 1.4005 | 1.4005 | V | SR, E |
 | Ringing ratio of the release | into 10 mA | 1.41 | 1.51 | 1.53 | | SR, E |
 | Output voltage at 12 mA | 1.7 to 1.95 V | 1.4001 | 1.4002 | 1.4007 | V | SR, E |
-| Output voltage at 12 mA, mean ± 3 sigma of 30 samples | 1.7 to 1.95 V, tt | 1.3936 | | 1.4071 | V | SR, E |
+| Output voltage at 12 mA, mean ± 3 sigma of 30 samples | 1.7 to 1.95 V, tt | 1.3939 | | 1.4065 | V | SN, E |
 | Current limit loop, phase margin | shorted, and at 40 Ohm | 49.7 | 57.6 | 134.6 | deg | SR, E |
 | Current limit loop, gain margin | the same | 9.7 | 11.1 | 14.5 | dB | SR, E |
 | Undershoot, model | 0.1 to 10 mA in 1 us, 1.7 V | 170.2 | 215.5 | 255.0 | mV | SR model bench, M |

@@ -221,13 +221,21 @@ Five limits were run with the step deck at every load capacitance and both level
 
 In `signoff run signoff/bombo_rail.toml` on commit 7d0d7b7 (and in CI on f02b6ed, with the same figures) the output rows hold, but at ss_cold three of the 30 mismatch samples sit 20 to 24 mV low at no load and 1.95 V (1.3763 V in sample 17), and the low output row's mean less three sigma reads 1.3742 V against 1.372 V; the high row reads 1.4171 V. An operating point of sample 17 at 1.95 V and no load has the input-edge path's ERU at 1.01 V, 0.94 V below VIN: its bleed, 1.5 times the idle copy at nominal, falls below the copy in that sample, so ERD conducts at rest and six copies of it pull the pass gate up while the amplifier, at its floor bias, must sink them. The copies and bleeds are 1/1 and 2/1 devices at tens of nanoamperes, in weak inversion, where 18 mV of threshold difference, three sigma of a 1/1 pfet_01v8, halves a current at -40 C (by hand, with n = 1.3). The string's idle current is set by a replica of its gate-source loop (ERB and ERN against ECG and EGN), not by a mirror, and the bleed comes from a separate diode (EPB), so the three sigma ratio of copy to bleed reaches about two by hand (threshold sigmas of the kit's mismatch rule), against the 1.5 that the bleed allows. The earlier run (SR on 3164f62) drew other samples (the pull-up's switch changed the number of devices, and with it every later device's draw) and read 1.3876 and 1.4068 V. A larger bleed ratio widens the path's dead zone and takes its charge below the block's 40% row (42.7% then), and larger copies slow ERU.
 
-The block's own bench now holds the path's rest current into the gate over 200 samples (`rest_gate` in signoff/br_input_edge.toml), and the regulator's rest deck the output at no load over 200 samples at every corner and at the two cold crossings (`rest_samples_high` and `rest_samples_low`). On the drawn block of commit 1ff54ba both failed: `signoff sim signoff/br_input_edge.toml input_edge_rest` read 125.4 nA at ss_cold and 11.6 nA at tt at mean + 3 sigma against 5 nA, and `signoff sim signoff/bombo_rail.toml rest` at ss_cold read 1.3718 V at mean - 3 sigma against 1.372 V. A probe copy of the block, with every copy a device of its own and current meters on both sides of ERU and EFD (run with `signoff sim` outside the project and not kept), put the cause in two parts. The copy-to-bleed ratio of the rising side was 1.10 at ss_cold and 1.95 V on nominal devices, not 1.5, because the string and the bleed came from different references (the replica loop and EPB) whose ratio moves with the corner, and because the copies sit at nearly VIN against their diode's 0.5 V. Over 200 samples its logarithm had a sigma of 0.20, dominated by ERP against ERL (1/1 PMOS devices in weak inversion), and 33% of the samples had the copy above the bleed. Three attempts:
+The block's own bench now holds the path's rest current into the gate over 200 samples (`rest_gate` in signoff/br_input_edge.toml), and the regulator's rest deck the output at no load over 200 samples at every corner and at the two cold crossings (`rest_samples_high` and `rest_samples_low`). On the drawn block of commit 1ff54ba both failed: `signoff sim signoff/br_input_edge.toml input_edge_rest` read 125.4 nA at ss_cold and 11.6 nA at tt at mean + 3 sigma against 5 nA, and `signoff sim signoff/bombo_rail.toml rest` at ss_cold read 1.3718 V at mean - 3 sigma against 1.372 V. A probe copy of the block, with every copy a device of its own and current meters on both sides of ERU and EFD (run with `signoff sim` outside the project and not kept), put the cause in two parts. The copy-to-bleed ratio of the rising side was 1.10 at ss_cold and 1.95 V on nominal devices, not 1.5, because the string and the bleed came from different references (the replica loop and EPB) whose ratio moves with the corner, and because the copies sit at nearly VIN against their diode's 0.5 V. Over 200 samples its logarithm had a sigma of 0.20, and 33% of the samples had the copy above the bleed. By hand the sigma is dominated by ERP against ERL, 1/1 PMOS devices in weak inversion. Three attempts:
 
 1. (Commit b8f05ab records it.) Each bleed taken from the string's own diode on the other side, ERL as five 2/1 copies of EGP and EFL as five 2/1 copies of EGN, 2.5 times the idle copy. Copy and bleed then follow the same string current, and an edge that raises one side's copy cuts the other side's bleed. With it `signoff sim` of the accuracy deck at ss_cold with 30 samples read 1.3927 to 1.4071 V (the outliers gone), the block's own run PASS with 43.0%, and the quiescent current at tt was unchanged (20.01 and 20.48 uA). But the line deck at ff_hot and no load went from 82 to 148 mV: after the rising edge the output fell to 1.251 V, because the five bleed gates add about 90 fF to EP, a 50 nA node, which then recovers slowly and leaves the pull-up on after the edge. With ERQ and EFQ at five copies in place of six the same case read 115.5 mV, and at four 94.5 mV at no load and 95.8 mV at 0.1 mA (ff_hot), within the 100 mV row but with 4 mV to spare and with the block's charge at 29 to 31% of the 12-copy reference (43.5 to 46.5% of its own eight). With no time left in the stop for the crossings and the documents that a gain of eight would change, the block went back to the drawn form.
-2. The same circuit with larger bias devices (ERP, ERL and EPB at 1/4, ERB, ERN and EFL at 2/2, EGP and EFC at 4/2). The ratio's sigma fell to 0.12 and no sample of 200 turned on, but the ratio spread over the corners from 1.5 to 3.6, so the dead zone at ff_hot took the probe's rising share to 35%, below the block's 40% row. Not kept.
-3. A second string on the same EBG, without the capacitor and with two units of each device, as the bleeds' reference. Each bleed mirrors that string's diode on its own side, so the ratio is set by device count (1.5) and tracks the sensor at every corner. The sensor's devices on GE went to 4/2, the largest that GE carries without losing charge to its own swing. On the probe the rising ratio's sigma at ss_cold fell to 0.046 and its mean sat at 1.25 (4.9 sigma), the falling side at 1.5 with 0.062. The wider, tracking dead zone took the probe's rising share from 44.5 to 41%, so a MIM from VIN to each reference diode (ERK on ESP, EFK on ESN) now lowers the bleed of the side that an edge turns on while the edge lasts (43 to 45% with 8 x 8 um on the probe). Drawn, the block read 38.9% at ss_cold, because ERU carried 34 fF of wiring against 18 fF before. Folding the bleeds into 8 um fingers took it to 39.9%, and ERK at 14 x 14 um to 40.4%. In that form (commit c3c0a4f) the regulator's rows held at the three corners, but CR failed `line_step` with 103.8 mV at ss, 105 C and 0.1 mA, against 92.2 mV before. The block's share at ss, 105 C read 33.4% rising and 34.0% falling against 37.7 and 40.6% before (a corner added for a run outside CI). The falling side had lost most, to the gate load of EGP and EFC at 4/2 on EP. A gain of 7 in place of 6 (K = 14) made the line step worse, 111.6 mV at no load, because the charge that arrives after the edge grows with it. On the probe the string's idle current set the rest: at 1.5 times (EFB 0.9/10) GE follows the edge sooner, while ERK and EFK hold the bleeds down during it, so the dead zone no longer grows with the current. The probe then read 39.6% rising at ss, 105 C, as the path before this change did on the same probe, with smaller tails at every corner. EGP and EFC at 6/1.5 keep the falling ratio's sigma at 0.059 with less gate area than 4/2, and ESP and ERL at 8/2 give ECG and ESC nearly the same drain headroom at ss_cold and 1.7 V (79 and 69 mV). The ratios then sit at 4.6 sigma or more on the rising side and 6.8 on the falling side over 200 probe samples at each locked corner. This is the circuit now built.
+2. The same circuit with larger bias devices (ERP, ERL and EPB at 1/4, ERB, ERN and EFL at 2/2, EGP and EFC at 4/2). The ratio's sigma fell to 0.12 and no sample of 200 turned on, but the ratio spread over the corners and inputs from 1.5 to 3.8, so the dead zone at ff_hot took the probe's rising share to 35%, below the block's 40% row. Not kept.
+3. A second string on the same EBG, without the capacitor and with two units of each device, as the bleeds' reference. Each bleed mirrors that string's diode on its own side, so the ratio is set by device count (1.5) and tracks the sensor at every corner. The sensor's devices on GE went to 4/2, the largest that GE carries without losing charge to its own swing. On the probe the rising ratio's sigma at ss_cold fell to 0.046 and its mean sat at 1.25 (4.9 sigma), the falling side at 1.5 with 0.062. The wider, tracking dead zone took the probe's worst rising share from 44.5 to 41.8%, so a MIM from VIN to each reference diode (ERK on ESP, EFK on ESN) now lowers the bleed of the side that an edge turns on while the edge lasts (43 to 45% with 8 x 8 um on the probe). Drawn, the block read 38.9% at ss_cold, because ERU carried 34 fF of wiring against 18 fF before. Folding the bleeds into 8 um fingers took it to 39.9%, and ERK at 14 x 14 um to 40.4%. In that form (commit c3c0a4f) the regulator's rows held at the three corners, but CR failed `line_step` with 103.8 mV at ss, 105 C and 0.1 mA, against 92.2 mV before. The block's share at ss, 105 C read 33.4% rising and 34.0% falling against 37.7 and 40.6% before (a corner added for a run outside CI). The falling side had lost most, to the gate load of EGP and EFC at 4/2 on EP. A gain of 7 in place of 6 (K = 14) made the line step worse, 111.6 mV at no load, because the charge that arrives after the edge grows with it. On the probe the string's idle current set the rest: at 1.5 times (EFB 0.9/10) GE follows the edge sooner, while ERK and EFK hold the bleeds down during it, so the dead zone no longer grows with the current. The probe then read 39.6% rising at ss, 105 C, as the path before this change did on the same probe, with smaller tails at every corner but on the falling edge at ff_hot (28.6% against 27.5%). EGP and EFC at 6/1.5 keep the falling ratio's sigma at 0.059 with less gate area than 4/2, and ESP and ERL at 8/2 give ECG and ESC nearly the same drain headroom at ss_cold and 1.7 V (79 and 69 mV). Over 200 probe samples at 1.95 V the rising ratio then sits at 4.6 sigma or more at the three corners and the falling one at 6.8 or more. At ss_cold and 1.7 V the rising one sits at 5.5 sigma, and the falling one was run there only with ESP and ERL at 8/4 (5.5 sigma). This is the circuit now built.
 
 With it, on commit 1c3d512, `signoff run signoff/br_input_edge.toml` passes with `edge_share` at 40.3% (ss_cold) and `rest_gate` at 0.17 nA (ff_hot, leakage). `signoff run signoff/bombo_rail.toml` reads 1.3924 to 1.4067 V on the output rows and 1.3920 to 1.4080 V on the rest rows over 200 samples, with no sample more than 8 mV from 1.4 V, and `signoff run signoff/crossings.toml` 1.3926 to 1.4082 V on the rest rows at the two cold crossings. A corner at tt and -40 C, run once outside CI on commit c3c0a4f (the same rest state), read 1.3927 to 1.4081 V. The line step is at most 86.9 mV (ff_hot, 0.1 mA) in SR and 91.9 mV in CR (ss, 105 C, 0.1 mA), against 91.1 and 92.2 mV before, and the quiescent current at tt and 1.95 V is 20.79 uA against 20.48 uA, for the second string and the larger idle current.
+
+## Second string held by its enable device at ff_hot
+
+The first probe of the second string had an enable pull-up on ESP like EUB on EP, a 1/0.15 PMOS with its gate at EN. At ff_hot its off current fed ESP beside the 40 nA diode, so the rising bleed fell to the copy and the dead zone closed: 0.6 nA of margin at 1.7 V, and 115 of 200 probe samples on at 1.95 V. The string carries no current once FI falls with EN, so ESP needs no pull-up. In the next probe form (the sensor at 4/2) the margin at ff_hot and 1.95 V read 2.4 nA with the device and 29.3 nA without it, and the block has none.
+
+## Rest rows sampled at one corner
+
+The rest rows first ran their 200 samples at tt alone, because a row of the project's own with `samples` runs mismatch at the typical corner unless it lists its corners. `signoff run signoff/bombo_rail.toml` on c3c0a4f printed them at tt only. Both rest rows and `rest_gate` now list tt, ss_cold and ff_hot, and the crossings' rest rows list ff_cold_low and ss_cold_rc_high.
 
 ## Planted faults too slow for CI
 
