@@ -86,7 +86,7 @@ Every figure in the tables below comes from one run, `signoff run signoff/bombo_
 | Disabled pins below VIN + 0.3 V | above 0 V | 0.3 V | every corner | SR | met |
 | Sweep points that fall back to a transient operating point (design row) | 0 | 0 | every sample at every corner | SR | met |
 
-The output at no load is also held over 200 samples at every corner, because the input-edge path's rest state depends on the ratio of currents in weak inversion, and a short mismatch run does not see a rare sample that turns it on. Over 200 samples the block's own current into the pass gate at rest reads at most 0.17 nA (ff_hot, leakage) at mean + 3 sigma. Before commit c3c0a4f the path's bleed fell below its copy in 3 of 30 samples at ss_cold, and the output row read 1.3742 V (design notes: the input-edge path at rest under mismatch).
+The output at no load is also held over 200 samples at every corner, because the input-edge path's rest state depends on the ratio of currents in weak inversion, and a short mismatch run does not see a rare sample that turns it on. Over 200 samples the block's own net current into the pass gate at rest reads at most 0.17 nA (ff_hot, leakage) at mean + 3 sigma (`signoff run signoff/br_input_edge.toml` on commit 4906e98). Before commit c3c0a4f the path's bleed fell below its copy in 3 of 30 samples at ss_cold, and the output row read 1.3742 V (design notes: the input-edge path at rest under mismatch).
 
 The rows below are the project's own for the one fast path: the ringing ratio after each load edge, the steps from no load with 10 pF and 470 pF, the design's targets on the margins of the specification's rows, and rejection at light load. The figures before come from the light-load revision (commit f5e918a), from runs of the step deck with `low` and `cl` as parameters and of the rejection deck with the load as a parameter, with the core extracted at the three corners and both inputs.
 
@@ -134,7 +134,7 @@ Four circuit faults and one layout fault are planted as patches that the sign-of
 
 ## Layout
 
-`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the seven GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with rows on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block, at commit 7d0d7b7, and for br_input_edge at commit 1c3d512.
+`make layout` runs `layout/draw_core.py` with KLayout's Python (`$PYTHON_EXE`), which writes the seven GDS files into `build/gds/`, and `layout/picture.py` draws the pictures in `doc/`. Each drawn block has its own configuration of kind analog with rows on the block alone. The areas and block figures below come from `signoff run` on each configuration, on the extracted block, at commit 7d0d7b7, and for br_input_edge at commit 4906e98.
 
 | Block | Configuration | Area | Block row | Worst |
 |---|---|---|---|---|

@@ -154,7 +154,7 @@ The budget is referred to VOUT, where the amplifier's input terms are doubled by
 | Measured, mean ± 3 sigma | output rows, 30 samples at each corner (SN) | -7.6 to +6.7 mV |
 | Specification | ±2% | ±28 mV |
 
-The measured window lies inside the sum, by 0.5 mV on the low side (ff_hot) and 1.4 mV on the high side (ss_cold). The input-edge path adds no term. Its bleeds hold 1.5 times its idle copies by device count from a second string on the sensor's own bias, so its outputs into the pass gate stay off at rest in every sample. Over 200 samples its current into the gate reads at most 0.17 nA (ff_hot, leakage) at mean + 3 sigma, and the output at no load 1.3920 to 1.4080 V (SN).
+The measured window lies inside the sum, by 0.5 mV on the low side (ff_hot) and 1.4 mV on the high side (ss_cold). The input-edge path adds no term. Its bleeds hold 1.5 times its idle copies by device count from a second string on the sensor's own bias, so its outputs into the pass gate stay off at rest in every sample. Over 200 samples its net current into the gate reads at most 0.17 nA (ff_hot, leakage) at mean + 3 sigma (`signoff run signoff/br_input_edge.toml` on commit 4906e98), and the output at no load 1.3920 to 1.4080 V (SN).
 
 ## Curves
 
@@ -226,7 +226,7 @@ The model agrees with the transistors on the nominal design within 25% on unders
 | br_fast_path | 10,553 um2 | drawn, from `signoff run signoff/br_fast_path.toml` |
 | br_divider | 1,813 um2 | drawn, BD |
 | br_boost | 1,127 um2 | drawn, from `signoff run signoff/br_boost.toml` |
-| br_input_edge | 4,468 um2 | drawn, from `signoff run signoff/br_input_edge.toml` on commit 1c3d512 |
+| br_input_edge | 4,468 um2 | drawn, from `signoff run signoff/br_input_edge.toml` on commit 4906e98 |
 | br_limit | 2,096 um2 | drawn, from `signoff run signoff/br_limit.toml` |
 | br_pass with Cc and Rz | 5,800 to 8,800 um2 | estimate, not drawn |
 

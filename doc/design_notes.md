@@ -227,7 +227,7 @@ The block's own bench now holds the path's rest current into the gate over 200 s
 2. The same circuit with larger bias devices (ERP, ERL and EPB at 1/4, ERB, ERN and EFL at 2/2, EGP and EFC at 4/2). The ratio's sigma fell to 0.12 and no sample of 200 turned on, but the ratio spread over the corners and inputs from 1.5 to 3.8, so the dead zone at ff_hot took the probe's rising share to 35%, below the block's 40% row. Not kept.
 3. A second string on the same EBG, without the capacitor and with two units of each device, as the bleeds' reference. Each bleed mirrors that string's diode on its own side, so the ratio is set by device count (1.5) and tracks the sensor at every corner. The sensor's devices on GE went to 4/2, the largest that GE carries without losing charge to its own swing. On the probe the rising ratio's sigma at ss_cold fell to 0.046 and its mean sat at 1.25 (4.9 sigma), the falling side at 1.5 with 0.062. The wider, tracking dead zone took the probe's worst rising share from 44.5 to 41.8%, so a MIM from VIN to each reference diode (ERK on ESP, EFK on ESN) now lowers the bleed of the side that an edge turns on while the edge lasts (43 to 45% with 8 x 8 um on the probe). Drawn, the block read 38.9% at ss_cold, because ERU carried 34 fF of wiring against 18 fF before. Folding the bleeds into 8 um fingers took it to 39.9%, and ERK at 14 x 14 um to 40.4%. In that form (commit c3c0a4f) the regulator's rows held at the three corners, but CR failed `line_step` with 103.8 mV at ss, 105 C and 0.1 mA, against 92.2 mV before. The block's share at ss, 105 C read 33.4% rising and 34.0% falling against 37.7 and 40.6% before (a corner added for a run outside CI). The falling side had lost most, to the gate load of EGP and EFC at 4/2 on EP. A gain of 7 in place of 6 (K = 14) made the line step worse, 111.6 mV at no load, because the charge that arrives after the edge grows with it. On the probe the string's idle current set the rest: at 1.5 times (EFB 0.9/10) GE follows the edge sooner, while ERK and EFK hold the bleeds down during it, so the dead zone no longer grows with the current. The probe then read 39.6% rising at ss, 105 C, as the path before this change did on the same probe, with smaller tails at every corner but on the falling edge at ff_hot (28.6% against 27.5%). EGP and EFC at 6/1.5 keep the falling ratio's sigma at 0.059 with less gate area than 4/2, and ESP and ERL at 8/2 give ECG and ESC nearly the same drain headroom at ss_cold and 1.7 V (79 and 69 mV). Over 200 probe samples at 1.95 V the rising ratio then sits at 4.6 sigma or more at the three corners and the falling one at 6.8 or more. At ss_cold and 1.7 V the rising one sits at 5.5 sigma, and the falling one was run there only with ESP and ERL at 8/4 (5.5 sigma). This is the circuit now built.
 
-With it, on commit 1c3d512, `signoff run signoff/br_input_edge.toml` passes with `edge_share` at 40.3% (ss_cold) and `rest_gate` at 0.17 nA (ff_hot, leakage). `signoff run signoff/bombo_rail.toml` reads 1.3924 to 1.4067 V on the output rows and 1.3920 to 1.4080 V on the rest rows over 200 samples, with no sample more than 8 mV from 1.4 V, and `signoff run signoff/crossings.toml` 1.3926 to 1.4082 V on the rest rows at the two cold crossings. A corner at tt and -40 C, run once outside CI on commit c3c0a4f (the same rest state), read 1.3927 to 1.4081 V. The line step is at most 86.9 mV (ff_hot, 0.1 mA) in SR and 91.9 mV in CR (ss, 105 C, 0.1 mA), against 91.1 and 92.2 mV before, and the quiescent current at tt and 1.95 V is 20.79 uA against 20.48 uA, for the second string and the larger idle current.
+With it `signoff run signoff/br_input_edge.toml` passes on commit 4906e98 (the circuit of 1c3d512, with the rest row at every corner), with `edge_share` at 40.3% (ss_cold) and `rest_gate` at 0.17 nA (ff_hot, leakage). `signoff run signoff/bombo_rail.toml` reads 1.3924 to 1.4067 V on the output rows and 1.3920 to 1.4080 V on the rest rows over 200 samples, with no sample more than 8 mV from 1.4 V, and `signoff run signoff/crossings.toml` 1.3926 to 1.4082 V on the rest rows at the two cold crossings. A corner at tt and -40 C, run once outside CI on commit c3c0a4f (the same rest state), read 1.3927 to 1.4081 V. The line step is at most 86.9 mV (ff_hot, 0.1 mA) in SR and 91.9 mV in CR (ss, 105 C, 0.1 mA), against 91.1 and 92.2 mV before, and the quiescent current at tt and 1.95 V is 20.79 uA against 20.48 uA, for the second string and the larger idle current.
 
 ## Second string held by its enable device at ff_hot
 
