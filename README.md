@@ -162,7 +162,7 @@ You need the tools that the machine image provides: ngspice, Icarus Verilog, Ver
 | `make datasheet` | reruns the benches behind the datasheet's curves and draws them into `doc/`, with matplotlib installed from PyPI into `build/venv` |
 | `signoff sim signoff/bombo_rail.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
-CI runs `.ci/run`, which calls `make test` and prints its wall time and the CPU time of every process that it waited for. On 8 cores, on a clean clone of commit 4906e98 with an empty HOME, `make test` took 1,161 s of wall time and 8,378 s of CPU time (an earlier run on 4e9673b took 1,243 s and 8,796 s). The regulator's configuration takes most of it (its faults 30 s), in the mismatch runs, the step runs at three load capacitances and the model bench, and the crossings configuration most of the rest. That run's sign-off figures are exactly those of SN and CN on commit 1c3d512 (848 and 1,270 figures compared), and its faults hold cc_one_unit against the undershoot target.
+CI runs `.ci/run`, which calls `make test` and prints its wall time and the CPU time of every process that it waited for. On 8 cores, on a clean clone of commit 4a19d47 with an empty HOME, `make test` took 1,303 s of wall time and 9,410 s of CPU time (a run on 4906e98 took 1,161 s and 8,378 s, with the same figures). The regulator's configuration takes most of it (its faults 32 s), in the mismatch runs, the step runs at three load capacitances and the model bench, and the crossings configuration most of the rest. That run's sign-off figures are exactly those of SN and CN on commit 1c3d512 (848 and 1,270 figures compared), and its faults hold cc_one_unit against the undershoot target.
 
 ## Benches
 
